@@ -1,0 +1,93 @@
+# kimflip build. `make` builds everything the benches simulate, from source.
+SHELL := /bin/bash
+export TMPDIR := /tmp
+
+CONFIG := signoff/kimflip.toml
+
+.PHONY: all ratings harvest test pending
+all: ctrl ratings
+
+# ---- logic begin
+# kf_ctrl, rebuilt from rtl/kf_ctrl.sv on every build: yosys maps it to sky130_fd_sc_hd at
+# the typical Liberty corner (build/rtl/kf_ctrl.v), scripts/v2spice.py writes the SPICE
+# subcircuit of kit cells that the transistor benches include (build/rtl/kf_ctrl.spice).
+CTRL_V     := build/rtl/kf_ctrl.v
+CTRL_SPICE := build/rtl/kf_ctrl.spice
+
+.PHONY: ctrl ctrl-force test-ctrl
+ctrl: $(CTRL_SPICE)
+
+$(CTRL_V): rtl/kf_ctrl.sv scripts/yosys_ctrl.tcl ctrl-force
+	@mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/kf_ctrl.yosys.log -c scripts/yosys_ctrl.tcl
+	@sed -n 's/^ *\([0-9][0-9]*\) .* cells$$/kf_ctrl: \1 cells/p' build/rtl/kf_ctrl.stat
+
+$(CTRL_SPICE): $(CTRL_V) scripts/v2spice.py
+	python3 scripts/v2spice.py $(CTRL_V) -o $@
+
+# the Icarus unit test of kf_ctrl (RTL and gate level) and the converter's tests
+test-ctrl: ctrl
+	python3 -m pytest -q -p no:cacheprovider tests/test_ctrl.py tests/test_v2spice.py
+# ---- logic end
+
+# ---- device ratings: the control lines that measure every g5v0d10v5 device of a bench
+RATED_BENCHES := harvest sweep
+NETLISTS := $(wildcard cells/*.spice) top/kimflip.spice
+ratings: $(foreach b,$(RATED_BENCHES),build/ratings/$(b)_meas.inc)
+
+build/ratings/%_meas.inc: benches/%.sp $(NETLISTS) scripts/ratings_ctl.py
+	@mkdir -p build/ratings
+	python3 scripts/ratings_ctl.py $< build/ratings/$* $(NETLISTS)
+
+# ---- the main job: the whole circuit at typical, printing harvested power
+harvest: all
+	signoff sim $(CONFIG) harvest --corner tt
+
+# ---- the tests: the project's own tests, then the whole sign-off of every configuration
+test: all
+	python3 -m pytest -q tests
+	@$(MAKE) --no-print-directory pending
+	@set -e; for c in signoff/*.toml; do \
+	  case $$c in *.limits.toml) continue;; esac; \
+	  echo "== signoff run $$c"; signoff run $$c; \
+	done
+
+# ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
+EXTRA := benches/extra.toml
+.PHONY: cal sweep zcd flip weak phase supply-order rc-extremes
+cal sweep: all
+	signoff sim $(EXTRA) $@ --corner tt
+zcd flip weak: all
+	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done
+# design review R1: the clock's first edge stepped over one clock period
+phase: all
+	signoff sim $(EXTRA) phase --corner tt --at clk_at=25u,75u,125u,175u,225u
+# design review R5: either supply first, RST_N released early, at 0 and 70 C
+supply-order: all
+	signoff sim $(EXTRA) order --corner tt --at vd_at=0,100u --at vh_at=0,100u --at temp=0,70
+# design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
+# corners carry res and cap high and low at 0 and 70 C)
+rc-extremes: all
+	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
+
+pending:
+	@echo "== signoff/# ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
+EXTRA := benches/extra.toml
+.PHONY: cal sweep zcd flip weak phase supply-order rc-extremes
+cal sweep: all
+	signoff sim $(EXTRA) $@ --corner tt
+zcd flip weak: all
+	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done
+# design review R1: the clock's first edge stepped over one clock period
+phase: all
+	signoff sim $(EXTRA) phase --corner tt --at clk_at=25u,75u,125u,175u,225u
+# design review R5: either supply first, RST_N released early, at 0 and 70 C
+supply-order: all
+	signoff sim $(EXTRA) order --corner tt --at vd_at=0,100u --at vh_at=0,100u --at temp=0,70
+# design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
+# corners carry res and cap high and low at 0 and 70 C)
+rc-extremes: all
+	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
+
+pending: what is not met or not built yet"
+	@grep -v '^\s*\(#\|$$\)' signoff/pending

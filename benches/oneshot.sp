@@ -1,0 +1,146 @@
+* kf_oneshot bench: the pulse width at all 64 codes in one transient (schematic)
+*
+* kf_oneshot with kf_ref (its IBOS bias), VHIGH and VDD from the corner through 10 ohm.
+* The run starts from the operating point with the reference running (.nodeset), so that
+* the one-shot's bias line has settled (from a supply ramp it takes about 0.3 ms). FLIP is
+* loaded by its next stage: one sky130_fd_sc_hd__and2b_1 B input, one sky130_fd_sc_hd__inv_1
+* input (standing for the logic), 10 fF for the residue comparator's strobe input and 20 fF
+* estimated wire load. D5..D0 count 0..63, one code a slot of 9.5 us, each bit from a bench
+* source through 1 kohm with 10 ns edges; TRIG rises 1 us into each slot (1 kohm, 10 ns
+* edges, 0.5 us high).
+* Figures: w0_us, w32_us, w63_us (FLIP's width at VDD/2 at codes 0, 32, 63), step_min_ns
+* (the smallest increase of the width from one code to the next over the 63 steps),
+* step_max_ns, bad_pulses (pulses missing or out of their slot; any voids the widths), and
+* p_avg_uw (kf_oneshot's average supply power at 400 pulses a second at code 63, from its
+* idle current and the charge of one pulse).
+
+.param t0 = 5u
+.param ts = 9.5u
+vhs  vhs 0 {vhigh}
+rhs  vhs vhigh 10
+vds  vds 0 {vdd}
+rds  vds vdd 10
+* the one-shot's own supply, measured apart
+vdo  vddo vdd 0
+xref ibz ibos ready vhigh vdd 0 kf_ref
+* IBZ goes to the zero-crossing comparators' input diode (a PMOS diode, W/L = 1/20)
+xpz  ibz ibz vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xdut trig d0 d1 d2 d3 d4 d5 flip ibos vddo 0 kf_oneshot
+
+* codes: bit i high for 2^i slots, low for 2^i slots (a binary count, one code a slot)
+vb0 s0 0 pulse(0 {vdd} {t0 + 1*ts} 10n 10n {1*ts - 10n} {2*ts})
+vb1 s1 0 pulse(0 {vdd} {t0 + 2*ts} 10n 10n {2*ts - 10n} {4*ts})
+vb2 s2 0 pulse(0 {vdd} {t0 + 4*ts} 10n 10n {4*ts - 10n} {8*ts})
+vb3 s3 0 pulse(0 {vdd} {t0 + 8*ts} 10n 10n {8*ts - 10n} {16*ts})
+vb4 s4 0 pulse(0 {vdd} {t0 + 16*ts} 10n 10n {16*ts - 10n} {32*ts})
+vb5 s5 0 pulse(0 {vdd} {t0 + 32*ts} 10n 10n {32*ts - 10n} {64*ts})
+rb0 s0 d0 1k
+rb1 s1 d1 1k
+rb2 s2 d2 1k
+rb3 s3 d3 1k
+rb4 s4 d4 1k
+rb5 s5 d5 1k
+vtr st 0 pulse(0 {vdd} {t0 + 1u} 10n 10n 0.5u {ts})
+rtr st trig 1k
+
+* FLIP's next stage
+xla  la flip 0 0 vdd vdd lax sky130_fd_sc_hd__and2b_1
+xli  flip 0 0 vdd vdd lix sky130_fd_sc_hd__inv_1
+vla  la 0 0
+* the residue comparator's strobe input
+cst  flip 0 10f
+* estimated wire load
+cwl  flip 0 20f
+
+* the reference's running state (not its zero-current one nor the kit resistor's false one)
+.nodeset v(xref.G)=0.66 v(xref.PG)={vhigh-1.1} v(xref.S)=0.06 v(xref.X)={vhigh} v(ibos)=0.7
+
+* Time steps: with ngspice's default tolerances the TRIG edge is crossed in one or two steps
+* and in some mismatch samples the one-shot's flip-flop took no state (5 of 9 samples lost
+* pulses); trtol 1, reltol 2e-4 and chgtol 1e-16 resolve it (no lost pulse in 9 samples).
+* The code-to-code steps (11 ns and more) are read from the ramp, a smooth node whose
+* crossings ngspice interpolates within a step: the time from TRIG to the ramp's crossing
+* of 0.5 V (below the compare level at every corner) is C*0.5 V/I(code) plus the same delay
+* at every code, so its steps, scaled by W(63)/t(63), are the width's steps without the
+* comparator's and the flip-flop's delays, which do not change with the code
+* (doc/notes/oneshot-time-step.rst).
+.option trtol=1 reltol=2e-4 chgtol=1e-16
+
+* the corner's values for the control section
+.csparam vddc = {vdd}
+.csparam t0c = {t0}
+.csparam tsc = {ts}
+
+.control
+set num_threads=1
+save v(flip) i(vdo) v(xdut.ramp)
+tran 50n 614u 3u 50n
+let vth = vddc/2
+let w = vector(64)
+let tstart = vector(64)
+let wr = vector(64)
+let nbad = 0
+* rises and falls of FLIP, one pair a slot (meas interpolates the crossing)
+let k = 0
+while k < 64
+  let kk = k + 1
+  let tr = -1
+  let tf = -1
+  meas tran tr when v(flip)=$&vth rise=$&kk
+  meas tran tf when v(flip)=$&vth fall=$&kk
+  let tstart[k] = tr
+  let w[k] = tf - tr
+  * the ramp's crossing of 0.5 V in this slot, from its TRIG edge
+  let ttr = t0c + k*tsc + 1u
+  let tc = -1
+  meas tran tc when v(xdut.ramp)=0.5 rise=1 from=$&ttr
+  let wr[k] = tc - ttr
+  if tc < 0
+    let nbad = nbad + 1
+  end
+  let k = k + 1
+end
+* every pulse must start in its own slot, 1 us after the slot's start (TRIG's edge)
+let j = 0
+while j < 64
+  let lag = tstart[j] - (t0c + j*tsc + 1u)
+  if lag < 0
+    let nbad = nbad + 1
+  end
+  if lag > 0.2u
+    let nbad = nbad + 1
+  end
+  let j = j + 1
+end
+echo "bad_pulses = $&nbad"
+let w0_us = w[0]*1e6
+let w32_us = w[32]*1e6
+let w63_us = w[63]*1e6
+let stepv = vector(63)
+let j = 0
+while j < 63
+  let stepv[j] = (wr[j+1] - wr[j])*1e9*w[63]/wr[63]
+  let j = j + 1
+end
+let step_min_ns = minimum(stepv)
+let step_max_ns = maximum(stepv)
+* average power at 400 pulses a second (code 63): the idle current (slot 63, before its
+* TRIG) all the time, plus the charge of one pulse beyond it, 400 times a second
+let io = -i(vdo)
+meas tran i_idle avg io from=603.6u to=604.4u
+meas tran q_slot integ io from=604.4u to=614u
+let q_pulse = q_slot - i_idle*9.6u
+let p_avg_uw = (i_idle + 400*q_pulse)*vddc*1e6
+echo "p_avg_uw = $&p_avg_uw"
+* the widths only when every slot gave one pulse in its place: otherwise no figure
+if nbad > 0
+  echo "oneshot: FLIP did not give one pulse a slot; no width figure"
+else
+  echo "w0_us = $&w0_us"
+  echo "w32_us = $&w32_us"
+  echo "w63_us = $&w63_us"
+  echo "step_min_ns = $&step_min_ns"
+  echo "step_max_ns = $&step_max_ns"
+end
+.endc
+.end

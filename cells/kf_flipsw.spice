@@ -1,0 +1,171 @@
+* kf_flipsw: back-to-back flip switches M1-M2 with a bootstrapped gate driver, the clamp
+* diodes of LX, VHAR_P and VHAR_N, and LX's snubber.
+* kimflip architecture, section 3 (row kf_flipsw); design review R3 (clamps, floating S),
+* R4 (ratings), R6 (snubber).
+*
+* Nodes
+*   S    common source of M1-M2 = their isolated p-well (in a deep n-well on VHIGH). Never
+*        held at VSS: it floats while the switches are off, with a one-way clamp (XSCL) that
+*        keeps it above -0.7 V.
+*   G    common gate. Off: tied to S by the driver's NMOS (the tie). On: driven to BT.
+*   BT   bootstrap top plate. Charged from VHIGH through a p+/n-well diode while off; its
+*        n-well holds every PMOS of the floating driver, so it is their body.
+*   BB   bootstrap bottom plate. Held at VSS while off (MBB); joined to S while on (MBS, gate
+*        G, in the S p-well), so Vgs = Vboot*C/(C+Cg) whatever S does. BB is also the ground
+*        rail of the floating driver; its NMOS sit in a second isolated p-well tied to BB.
+*   N1, N2  the floating latch (BT/BB rails); N3, N4 its buffer chain; N4 drives G's stage.
+* Control: FLIP_G (VDD) is delayed twice by inverter-and-MIM stages (D1, then D2). SETP = D1 and
+* not D2, RSTP = D2 and not D1: two pulses of about one delay stage. Each pulse sinks a current
+* from VSS through a VHIGH-gated cascode out of a PMOS current mirror on BT, which pushes
+* the latch (SETP into N1, RSTP into N2). So the floating domain takes no current except
+* during the two pulses, and nothing but capacitance links it to VSS otherwise. BB is
+* released by MBB (gate NOR(FLIP_G, D1)) before SETP and held again with RSTP.
+* Default off: with no pulse the latch keeps N2 high (G = S); CN2 (N2 to BT) and CN1 (N1 to
+* BB) make it wake up in that state as BT rises. FLIP_G low or VDD/VHIGH ramping gives no
+* SETP.
+* Opening delay: FLIP_G falls -> D1 falls (one delay stage) -> RSTP -> latch -> G: 10-25 ns
+* after FLIP_G falls (flip bench, t_open_ns), so the residue comparator, strobed by the same
+* falling edge, decides while the switches still conduct.
+*
+* Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um per finger (one contacted
+* strip a side); nrd = nrs = 0.29/w.
+.subckt kf_flipsw FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS
+
+* ================= main switches =================
+* R(M1)+R(M2) about 3.0 ohm at ss, 70 C, Vgs 4.1 V (1.5 ohm each, plain ngspice op run in the
+* scratch folder): W = 30 x 50 um = 1.5 mm each at L 0.5 um. Matching does not matter: m=30.
+* Flip bench, schematic: 3.02 ohm with the 0.4 ohm of wiring at 40.7 mA (tt, Vgs 4.6 V),
+* 3.19 ohm at ff_hot (70 C).
+XM1 LXI G S S sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 m=30 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058
+XM2 VNI G S S sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 m=30 ad=14.5 as=14.5 pd=100.58 ps=100.58 nrd=0.0058 nrs=0.0058
+* estimated wiring resistance (marked estimate): LX pad to M1 and VHAR_N pad to M2, wide
+* metal 3/4 straps about 300 um long, 0.2 ohm a side; S between the arrays is shared metal.
+RWLX LX LXI 0.2
+RWVN VHAR_N VNI 0.2
+* S p-well / deep n-well junction (anode p-well, cathode DNW on VHIGH): estimated well area
+* 2 x (30 fingers x 2 um pitch x 52 um) plus MBS and the tie, about 7000 um2, perimeter 400 um.
+XDPW S VHIGH sky130_fd_pr__model__parasitic__diode_pw2dn area=7000 perim=400
+* BB p-well (floating driver's NMOS) in the same deep n-well: about 200 um2
+XDPWB BB VHIGH sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60
+* deep n-well / substrate (anode VSS, cathode DNW): estimated 9000 um2, perimeter 420 um
+XDSDN VSS VHIGH sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=420
+* S's lower clamp: an n+ diffusion on S in the substrate (a gate-off NMOS, drain on S, 20 um2
+* of junction) that conducts once S falls 0.6 V below VSS. Without it the ringing of the
+* drains after an early opening pumped the floating S (and G with it) down to -10 V through
+* M1/M2's drain junctions (sweep bench, code 0, tt): doc/notes/flipsw-s-pumped-down.rst.
+* One-way only: S is never pulled towards VSS from above.
+XSCL S VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=20 as=0.58 pd=24 ps=4.58 nrd=0.145 nrs=0.145
+* estimated wire load of G (gate strap across both arrays) and of S
+CWG G VSS 0.3p
+CWS S VSS 0.3p
+
+* ================= bootstrap =================
+* C_BOOT 80 pF (4 x 100 um x 100 um, about 20 pF each): Cg of M1+M2 is about 7 pF, so the
+* gate gets Vboot*80/87 = 0.92 of the bootstrap voltage.
+XCB1 BT BB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCB2 BT BB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCB3 BT BB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+XCB4 BT BB sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+* estimated bottom-plate (BB) load: metal 3 over substrate under 40000 um2, about 1.5 pF
+CWBB BB VSS 1.5p
+* charge diode VHIGH -> BT (p+ at VHIGH in BT's n-well): refills the ~30 pC a flip takes
+* within about 0.2 us; while on it is reverse biased by S (BT - VHIGH = S - drop <= 3.7 V).
+* Drawn as a gate-off PMOS (gate and body on BT) whose VHIGH-side junction is the diode
+* (the kit's diode cell stalls the transient, doc/notes/flipsw-kit-diodes.rst).
+XDCH VHIGH BT BT BT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=200 as=2.9 pd=60 ps=20.58 nrd=0.029 nrs=0.029
+* BT's n-well to substrate (400 um2, always reverse biased): the kit's combined models carry
+* no n-well/substrate diode, so it stands here as its capacitance, estimated 0.1 pF
+CNWB BT VSS 0.1p
+* BB to VSS while off: W/L 20/0.5 at Vgs = VDD pulls BB down in a few ns and carries the
+* recharge current (about 10 mA peak); off (gate 0) while BB follows S up to 3.7 V.
+XMBB BB BBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* BB joined to S while on: gate G (follows S + Vboot), body S; W 40 um so that the gate
+* current of M1-M2 returns through it with under 50 mV of drop.
+XMBS BB G S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+
+* ================= floating driver (rails BT / BB) =================
+* set and reset current mirrors, 1:1, W/L 8/0.5: about 150 uA during a pulse at tt
+XMPSD INS INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XMPSM N1 INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XMPRD INR INR BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+XMPRM N2 INR BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
+* latch: weak inverters (W/L 0.42/4, some 10 uA) that a mirror pulse overrides 10:1
+XLAP N2 N1 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XLAN N2 N1 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XLBP N1 N2 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XLBN N1 N2 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* wake-up skew: N2 follows BT, N1 follows BB as the bootstrap charges (off state)
+XCN2 N2 BT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCN1 N1 BB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* buffer chain N2 -> N3 -> N4 (taper about 6 a stage)
+XBCP N3 N2 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XBCN N3 N2 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XBEP N4 N3 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0.024 nrs=0.024
+XBEN N4 N3 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.048 nrs=0.048
+* gate stage: PMOS BT -> G (W 80 um: about 8 mA, so 7 pF rise by 4.5 V in about 5 ns);
+* tie NMOS G -> S (W 40 um; body S; it both opens the switches and holds them off)
+XGP G N4 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036
+XGN G N4 S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+* (no resistive G-S tie: a 2 Mohm kf_rxhigh here stalled the transient at every opening,
+* doc/notes/flipsw-kit-diodes.rst; G is held by Cgs at S while BT-BB is still too small for
+* the latch, and by XGN once it works)
+
+* ================= level crossing VSS -> floating (pulsed current sinks) =================
+* Switch (gate = pulse, VDD level) under a cascode whose gate is VHIGH: the cascode's drain
+* follows INS/INR up to BT (<= 9 V), its Vgd stays within 5.5 V.
+XMSS1 YS SETP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMSS2 INS VHIGH YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMSR1 YR RSTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMSR2 INR VHIGH YR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+
+* ================= pulse logic (VDD, sky130_fd_sc_hd) =================
+* two delay stages, each a g5v0d10v5 inverter (PMOS W/L 1/1, NMOS 0.42/1) into MIM and an
+* hd inverter: D1 follows FA's fall (the PMOS charging 220 fF), so that the switches open at
+* least 10 ns after FLIP_G falls at ff_hot (with 150 fF: 13.8 ns at tt but 8.9 ns at ff_hot,
+* flip bench; doc/notes/flipsw-opening-delay-ff.rst); D2 (150 fF) follows D1 and sets the
+* width of SETP and RSTP. (RC stages of kf_rxhigh here stalled the
+* transient at the fast edges of kf_oneshot's FLIP: doc/notes/flipsw-rxhigh-delay.rst.)
+XB0 FLIP_G VSS VSS VDD VDD FA sky130_fd_sc_hd__buf_1
+XD1P DA FA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XD1N DA FA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCD1 DA VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+XB1 DA VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
+XD2P DB D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XD2N DB D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCD2 DB VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XB2 DB VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1
+XSP D2 D1 VSS VSS VDD VDD SETP sky130_fd_sc_hd__and2b_1
+XRP D1 D2 VSS VSS VDD VDD RSTP sky130_fd_sc_hd__and2b_1
+* BB is held at VSS (MBB) except while FLIP_G or D1 is high: released as FLIP_G rises, before
+* SETP (D1 rises one delay stage later); held again as D1 falls, with RSTP, so that BB, and
+* BT with it, is on its way to VSS while S falls after the opening (with D2 here, 7 ns
+* later, BT - S reached 6.2 V at a late opening: doc/notes/flipsw-late-opening-island.rst)
+XNB FA D1 VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2_1
+
+* ================= clamps (100 mA each, guard-ringed in layout) =================
+* n+/p-sub to VSS and p+/n-well to VRECT on each of LX, VHAR_P, VHAR_N. Each is drawn as
+* a gate-off MOS (gate = source = body on the rail) whose drain junction is the clamp
+* diode: the kit's stand-alone diode cells (diode_pw2nd_05v5, diode_pd2nw_05v5) give
+* quantised currents (steps of about 0.1-1.5 mA) and stall the transient in this ngspice
+* build (doc/notes/flipsw-kit-diodes.rst), while the MOS junction model is the same
+* junction and converges. Drain junction 2500 um2 each, 5.7 x the switch's drain junction
+* (30 x 14.5 = 435 um2), perimeter 400 um (long fingers, low series resistance); w 200 um
+* of gate gives the clamp a channel path too once the pad passes the rail by a threshold.
+* Each sits in its own guard ring (p+ ring to VSS around the n-type clamps, n+ ring to
+* VRECT around the p-type ones) so that injected carriers stay local.
+XCLN1 LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+XCLP1 LX VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+XCLN2 VHAR_P VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+XCLP2 VHAR_P VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+XCLN3 VHAR_N VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+XCLP3 VHAR_N VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+
+* ================= LX snubber =================
+* 3.5 kohm (xhigh_po w 5.73 l 10: 1.75 squares) in series with 15 pF (2 x 61 um x 61 um MIM):
+* against LX's few pF on 47 uH (Z about 4 kohm at 13 MHz) it damps the ring to Q <= 0.5.
+XRSN LX SN VSS kf_rxhigh w=5.73 l=10
+XCSN1 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+XCSN2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+* estimated wire load of LX (pad, strap and clamp wiring)
+CWLX LX VSS 0.5p
+.ends kf_flipsw

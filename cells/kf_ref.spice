@@ -1,0 +1,73 @@
+* kf_ref: nanoamp beta-multiplier reference on VHIGH, with start-up and READY.
+*
+* Principle (the kimflip architecture, section 3): M1 (one unit) and M2 (four units, K = 4)
+* in weak inversion carry the same current, set by the PMOS mirror MP1/MP2; M2's source sits
+* on R (kf_rxhigh), so I = n*Ut*ln(K)/R. The kit's g5v0d10v5 NMOS shows n about 1.7 at
+* 20-30 nA (62 mV across R at 27 C, against 46 mV for n = 1.3), so R is 3.4 Mohm, not the
+* 2.3 Mohm first planned, for about 20 nA a branch at 27 C, 5 V
+* (doc/notes/ref-slope-factor.rst).
+* The positive feedback loop gain is 1/(1 + gm*R) = 1/(1 + ln K) = 0.42 in weak inversion.
+* It cannot run on VDD: Vgs(M1) + Vsg(MP1) at 20 nA reaches 1.6-1.8 V at ss, 0 C.
+* Outputs: NMOS copies of M1 sink about 20 nA from IBZ and IBOS (the VDD blocks take that
+* current in a diode-connected PMOS to VDD). READY (VDD level) rises once the reference
+* current flows and VHIGH exceeds a threshold of 3.8-4.2 V at tt over 0-70 C (the plan:
+* 4.3 V; it must stay below the 4.5 V supply minimum at ss, 0 C:
+* doc/notes/ref-ready-stack.rst).
+* Nodes: G = NMOS gate line (M1 diode), PG = PMOS gate line (MP2 diode), S = M2 source.
+* Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
+.subckt kf_ref IBZ IBOS READY VHIGH VDD VSS
+
+* ---- core: K = 4 weak-inversion pair; W/L = 2 keeps 20 nA in weak inversion (a W/L of 10
+* changed the current by under 2%); L = 5 um for low DIBL and small Vgs mismatch (50 um2).
+xm1  G   G   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+* M2: four separate units of M1's size (K = 4), each with its own mismatch draw
+xm2a PG  G   S   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2b PG  G   S   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2c PG  G   S   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xm2d PG  G   S   VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+* R: w = 0.35 um (2 kohm/sq, about 7.4 kohm/um), l = 460 um gives about 3.4 Mohm at 27 C
+xr   S   VSS VSS kf_rxhigh w=0.35 l=460
+* PMOS mirror 1:1: W/L = 0.1 (2/20) puts 20 nA in moderate inversion (Vsg about 1.1 V),
+* long L for output resistance since M1's and M2's drains sit at different voltages
+xmp1 G   PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmp2 PG  PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+* ---- start-up, switches itself off: CX holds X at VSS while VHIGH ramps, so MS (a weak,
+* long PMOS: a few uA at most) pushes current into G; once the loop runs, MP4 (a copy of the
+* reference current) charges X to VHIGH and MS stays off; no static current after that.
+xms  G   X   VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xmp4 X   PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* CX 0.2 pF: X moves by < 0.1 V through MS's gate-drain overlap on a 100 us ramp
+xcx  X   VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* ---- bias outputs: one M1 unit each sinks about 20 nA (1:1 with M1)
+xmz  IBZ  G  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xmo  IBOS G  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+
+* ---- READY. VT: a half-size PMOS copy (about 10 nA) into a stack of three PMOS diodes, each
+* in its own n-well tied to its source (an NMOS stack on the common substrate failed: body
+* effect, doc/notes/ref-ready-stack.rst). VT is about 3.2 V at 27 C; MPV conducts once
+* VHIGH - VT > |Vtp|, i.e. VHIGH above about 3.8-4.2 V. Then MPZ (a copy of the reference
+* current) outweighs MNZ (half a copy) and Z rises to VHIGH. With no reference current MPZ
+* gives nothing and MNZ/CZ keep Z low.
+xmp5 VT  PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* stack: two narrow long diodes (W/L = 1/48, about 1.1 V each) and one wide (W/L = 1/4,
+* about 1.0 V) set the trip between the supply minimum 4.5 V and about 3.8 V
+xd1  T3  T3  VT  VT  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xd2  T2  T2  T3  T3  sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xd3  VSS VSS T2  T2  sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* MPV: W/L = 2/1, wide and short so that its threshold, not its size, sets the VHIGH trip
+xmpv A   VT  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmpz Z   PG  A   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* MNZ: half of M1 (W 5 against 10): the "half its value" comparison
+xmnz Z   G   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058
+* CZ 20 fF: keeps Z at VSS while nothing drives it at power-up, small so that the net 10 nA
+* lifts Z within about 10 us once the trip is passed
+xcz  Z   VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* level shift down: a thick-oxide inverter on VDD takes Z's 0/VHIGH swing (|Vgs| <= 5.5 V)
+* and gives ZB on 0/VDD; W/L small, it switches once per power-up
+xmpi ZB  Z   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmni ZB  Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* READY driven by a logic inverter on VDD
+xinv ZB  VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_1
+.ends kf_ref

@@ -1,0 +1,89 @@
+* kf_residue: StrongARM flip-residue comparator. It tells the sign of the switch current
+* through the closed flip switches, V(LX) - V(VHAR_N), at the falling edge of STROBE (FLIP),
+* and holds RES (VDD) until the next falling edge: RES = 1 when V(LX) > V(VHAR_N).
+* kimflip architecture, section 3 (row kf_residue); design review R4.
+*
+* One code of the flip width is about 1.5-2.3 mA through 5 ohm, some 10 mV; the offset must
+* stay under half a code: 3 sigma <= 5 mV.
+*
+* Timing: STROBE falls -> EV (VDD) rises for one delay stage (about 10 ns) -> the tail closes
+* through the VDD -> VHC level shifter -> the latch regenerates within a few ns -> the VDD
+* SR latch takes O1/O2. The flip switches open 10-20 ns after the same edge, so the decision
+* is made while they still conduct. Outside the window the comparator is in reset: tail
+* open, outputs and the pair's drains at VSS; no static current anywhere.
+*
+* Supply: VHC, VHIGH through a p+/n-well diode with 2 pF (MIM): about 0.2-0.4 V below VHIGH.
+* After a decision the tail node CS rises to VHC while the inputs may sit at -0.06 V (VHAR_N
+* held by the bridge), so the input pair's |Vgs| = |Vgb| = VHC - Vin stays under 5.5 V at
+* VHIGH 5.5 V; at VHIGH 4.5 V (ss) and inputs at 2.6 V (the end of a flip towards VBF < 0)
+* there is still about 1.5 V for the pair's Vsg.
+*
+* Input pair: PMOS in their own n-well tied to their common source CS (the inputs reach
+* -0.8 V: with the n-well on VHIGH |Vgb| would reach 6.3 V). Offset: Pelgrom for the
+* g5v0d10v5 PMOS, A_Vt about 7 mV um, so sigma(dVt) = 7/sqrt(W*L); W*L = 40*1 = 40 um2 gives
+* 1.1 mV, and the latch's own mismatch, divided by the pair's gain in the first phase
+* (about 3), adds about 0.5 mV: 3 sigma about 3.6 mV < 5 mV. Separate instances (not m),
+* so each device has its own mismatch draw.
+*
+* Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um; nrd = nrs = 0.29/w.
+.subckt kf_residue STROBE LX VHAR_N RES VHIGH VDD VSS
+
+* ---- comparator supply VHC
+* the diode is the VHIGH-side junction of a gate-off PMOS (gate and body on VHC): the
+* kit's diode cell gives quantised currents in this ngspice build
+XDVH VHIGH VHC VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=50 as=0.58 pd=30 ps=4.58 nrd=0.145 nrs=0.145
+XCVH VHC VSS sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+
+* ---- window logic (VDD): STD = STROBE delayed by a g5v0d10v5 inverter (PMOS W/L 1/1,
+* NMOS 0.42/1) into 150 fF of MIM and an hd inverter (STD falls some 10 ns after STROBE at
+* tt; a kf_rxhigh RC stage here stalled the transient at kf_oneshot's fast FLIP edge);
+* EV = not STROBE and STD: high for that delay from STROBE's falling edge
+XB0 STROBE VSS VSS VDD VDD SA sky130_fd_sc_hd__buf_1
+XDP SD SA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XDN SD SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCD SD VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+XB1 SD VSS VSS VDD VDD STD sky130_fd_sc_hd__inv_1
+XEV STROBE STD VSS VSS VDD VDD EV sky130_fd_sc_hd__and2b_1
+XEVB EV VSS VSS VDD VDD EVB sky130_fd_sc_hd__inv_1
+
+* ---- level shifter VDD -> VHC for the tail gate TG (low while EV)
+* NMOS W/L 4/0.5 at Vgs = VDD beat PMOS 1/1 at Vsg = VHC by about 8:1 at ss_cold
+XLN1 TG EV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XLN2 TGB EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XLP1 TG TGB VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XLP2 TGB TG VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* ---- StrongARM core on VHC
+* tail: W/L 20/0.5, about 1.5 mA into the pair at the start of a decision
+XMT CS TG VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* input pair (matched, W*L = 40 um2 each), n-well = CS
+XMI1 P1 LX CS CS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+XMI2 P2 VHAR_N CS CS sky130_fd_pr__pfet_g5v0d10v5 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
+* cross-coupled PMOS (in the CS well) and NMOS: the regenerative latch
+XMC1 O1 O2 P1 CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMC2 O2 O1 P2 CS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+XMN1 O1 O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN2 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* reset switches (gate EVB, VDD level): outputs and the pair's drains to VSS
+XMR1 O1 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMR2 O2 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMR3 P1 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMR4 P2 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* ---- shift down to VDD and hold: VDD inverters of g5v0d10v5 whose gates swing 0/VHC
+* (the PMOS stays off with its gate above VDD), then an SR latch of two hd NAND gates.
+* O2 high (V(LX) > V(VHAR_N)) sets RES; O1 high clears it; both low (reset) holds.
+XS1P S1B O2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS1N S1B O2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS2P R1B O1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XS2N R1B O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XQ1 S1B QB VSS VSS VDD VDD RES sky130_fd_sc_hd__nand2_1
+XQ2 R1B RES VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
+* estimated wire loads of the differential nodes (equal, about 5 fF each)
+CWO1 O1 VSS 5f
+CWO2 O2 VSS 5f
+CWP1 P1 VSS 5f
+CWP2 P2 VSS 5f
+* the pair's n-well (CS) to substrate, about 300 um2, and its wiring: estimated 60 fF
+CWCS CS VSS 60f
+.ends kf_residue

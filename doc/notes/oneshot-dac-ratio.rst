@@ -1,0 +1,21 @@
+kf_oneshot: no window for W(0) and W(63) at a DAC ratio of 5.2
+==============================================================
+
+Seen
+  By hand, before the first run: with I0 = 15 units and the DAC 63 units (63*Iu = 4.2*I0),
+  W(63)/W(0) = 78/15 = 5.2. W = k*R*C spreads from 0.68 (res and cap low, 70 C) to 1.36
+  (res and cap high, 0 C) of typical, and the comparator and logic add a nearly fixed
+  delay d of about 50 ns. W(0) <= 1.2 us at ss_cold needs R*C <= (1.2 - d)*5.2/1.36 =
+  4.39 us; W(63) >= 3.0 us at ff_hot needs R*C >= (3.0 - d)/0.68 = 4.34 us: a window of
+  1%, less than the MIM and resistor mismatch alone.
+
+Cause
+  The ratio 5.2 only just covers the 2.0:1 spread of R*C with no delay and no margin.
+
+Fix
+  I0 is 13 units (63*Iu = 4.85*I0, ratio 76/13 = 5.85) and the level branch is a copy of
+  14 units through R, so W = R*C*14/(13 + n), n = 63 - DELAY. A ratio of 5.5 (I0 of 14
+  units) was tried first: benches/oneshot.sp (schematic, no mismatch) gave W(0) = 1.14 us at
+  ss_cold and W(63) = 3.18 us at ff_hot, 5-6% from the rows, while three mismatch samples
+  at tt moved W(63) by 3% (1 sigma): too close for 30 samples. R*C is set so that W(0) at
+  ss_cold and W(63) at ff_hot keep about the same margin.

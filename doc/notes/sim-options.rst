@@ -1,0 +1,27 @@
+Whole-macro transient: the time step collapsed on the flip switch's floating nodes
+==================================================================================
+
+Seen
+  Schematic, tt. The whole-macro deck (benches/harvest.sp) ran for more than 12 CPU minutes
+  without reaching 1 ms of simulated time. Taking one block out at a time (the others
+  kept) found kf_flipsw: alone and idle (FLIP_G low, supplies at DC), it took minutes for
+  1 ms while every other block took 8-10 s with about 512 time points. In a 0.3 us window
+  the step was 20 ps and the current of the VHIGH source changed sign at every step
+  (18 mA peak to peak): the trapezoidal rule's own ringing.
+
+Cause
+  Between flips the bootstrap driver's rails (BT, BB), the common source S and the
+  latch inside them are tied to the rest of the circuit only through capacitors and
+  reverse-biased well junctions carrying pA. On such nodes the trapezoidal rule is
+  undamped, and its alternating error keeps the local truncation estimate high, so the
+  step controller keeps cutting the step.
+
+Fix
+  Simulator settings for every bench, in signoff/kimflip.toml ([spice] options):
+  rshunt = 1e12 (1 Tohm from every node to ground, 1 pA per volt: below the junction
+  leakage it sits beside, so no figure moves) and xmu = 0.45 (the trapezoidal rule damped
+  slightly; 0.5 is undamped). With both, the idle block ran 1 ms in 7 s with 523 time
+  points; with either alone it still stalled. Gear integration was not used for the whole
+  macro: it makes the synthesised logic's flip-flops take wrong states
+  (doc/notes/ctrl-spice-timestep.rst). The harvest bench also holds its time step to 5 us,
+  the largest at which the logic's flip-flops were seen right.

@@ -1,0 +1,35 @@
+* kimflip: the whole macro. It only wires the leaf blocks (cells/), three glue cells of
+* sky130_fd_sc_hd and the synthesised calibration logic kf_ctrl (build/rtl/kf_ctrl.spice,
+* made by `make` from rtl/kf_ctrl.sv). kimflip architecture, sections 2 and 3.
+*
+* Pins: piezo terminals VHAR_P, VHAR_N (VBF = VHAR_P - VHAR_N); LX, the inductor's far end
+* (the inductor runs from VHAR_P to LX off the core); VRECT, the rectifier output; VHIGH,
+* VDD, VSS supplies; CLK (4 kHz), RST_N, FLIP_EN inputs (VDD); DELAY[5:0], CAL_DONE outputs.
+.subckt kimflip VHAR_P VHAR_N LX VRECT VHIGH VDD VSS CLK RST_N FLIP_EN
++ DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 CAL_DONE
+
+XBR VHAR_P VHAR_N VRECT FWD VDD VSS kf_bridge
+XZC VHAR_P VHAR_N ZC_P ZC_N IBZ VDD VSS kf_zcd
+XOS TRIG DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 FLIP IBOS VDD VSS kf_oneshot
+XFS FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS kf_flipsw
+XRS FLIP LX VHAR_N RES VHIGH VDD VSS kf_residue
+XRF IBZ IBOS READY VHIGH VDD VSS kf_ref
+XCT CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
++ CAL_DONE ARMED KILL VDD VSS kf_ctrl
+
+* glue (kimflip architecture, section 3): FWD = not(ZC_P and ZC_N) closes S_OUT;
+* TRIG = ZC_P and ZC_N and ARMED and FLIP_EN fires the one-shot on its rising edge;
+* FLIP_G = FLIP and not KILL drives the flip switches.
+XG1 ZC_P ZC_N VSS VSS VDD VDD FWD sky130_fd_sc_hd__nand2_1
+XG2 ZC_P ZC_N ARMED FLIP_EN VSS VSS VDD VDD TRIG sky130_fd_sc_hd__and4_1
+XG3 KILL FLIP VSS VSS VDD VDD FLIP_G sky130_fd_sc_hd__and2b_1
+
+* estimated wire loads between blocks (routing across the macro, about 100 um each)
+CW1 FWD VSS 10f
+CW2 TRIG VSS 10f
+CW3 FLIP VSS 15f
+CW4 FLIP_G VSS 10f
+CW5 RES VSS 10f
+CW6 ZC_P VSS 10f
+CW7 ZC_N VSS 10f
+.ends kimflip

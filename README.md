@@ -1,0 +1,71 @@
+# kimflip
+
+kimflip is a SKY130 bias-flip rectifier macro for a piezoelectric harvester that powers a
+batteryless sensor-node radio. At each zero crossing of the piezo current it closes an
+external 47 uH inductor across the harvester's capacitance for half a ring period, so the
+piezo voltage flips from +VRECT to nearly -VRECT instead of being charged through it by the
+harvester's own current; the charge saved goes into the 3.0 V rectifier node. At start-up a
+successive-approximation search sets the flip pulse width so that the inductor's current has
+reached zero when the switches open. The target is at least 60 uW into 3.0 V at every
+corner (kimflip specification, section 1).
+
+```
+make harvest    # the whole circuit on transistors at typical: prints the harvested power
+make test       # the project's tests, then `signoff run` on every configuration in signoff/
+```
+
+`make harvest` builds the calibration logic from its SystemVerilog source and runs the
+whole-circuit bench (`benches/harvest.sp`) at the typical corner with the sign-off tool;
+`p_flip_uw` is the harvested power with flipping, `p_noflip_uw` the same bench with flipping
+disabled. `make test` is what CI runs (`.ci/run` installs what it needs first).
+
+The project needs **signoff**, the sign-off command installed on the machine
+(`signoff help`): it runs the benches at every corner and with mismatch, and judges each
+figure against the locked rows of the specification (`signoff/kimflip.limits.toml`, an
+exact copy of the lock). Only a last line `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed is listed in `signoff/pending`, which CI prints.
+
+## Block diagram
+
+```
+ VHAR_P --+-------------------- L 47 uH (off core) --------------- LX
+          |                                                         |
+      kf_bridge --VTOP--[S_OUT]-- VRECT           kf_flipsw: M1-S-M2 back to back, bootstrap,
+          |   N1/N2 low side                      level shifter; clamps and snubber on LX,
+ VHAR_N --+-------------------------------------------------------- clamps on VHAR_P/N
+     | low-side nodes                                         ^ FLIP_G
+  kf_zcd: ZC_P, ZC_N (hysteresis) -> glue -- TRIG --> kf_oneshot -- FLIP --> kf_residue
+        FWD -> S_OUT gate (0/VRECT)   ^ ARMED    ^ DELAY[5:0]    FLIP's end = strobe | RES
+                                 kf_ctrl (SAR, arming, KILL guard) <-----------------+
+  kf_ref: nA bias currents to kf_zcd and kf_oneshot; READY
+```
+
+| block | file | what it is |
+|---|---|---|
+| kf_bridge | cells/kf_bridge.spice | gate-cross-coupled full bridge, output switch S_OUT with its VRECT driver |
+| kf_zcd | cells/kf_zcd.spice | PMOS-input zero-crossing comparators, +2 / -15 mV hysteresis, qualified by the other terminal |
+| kf_oneshot | cells/kf_oneshot.spice | relaxation one-shot, 6-bit current DAC, W = k*R*C |
+| kf_flipsw | cells/kf_flipsw.spice | bootstrapped back-to-back flip switches, clamps, LX snubber |
+| kf_residue | cells/kf_residue.spice | StrongARM residue comparator strobed at the flip's end |
+| kf_ref | cells/kf_ref.spice | beta-multiplier nanoamp reference with start-up and READY |
+| kf_rxhigh | cells/kf_rxhigh.spice | the kit's xhigh_po resistor with its temperature coefficient restored |
+| kf_ctrl | rtl/kf_ctrl.sv | SAR calibration, arming, KILL guard (synthesised to sky130_fd_sc_hd) |
+| kimflip | top/kimflip.spice | the macro: blocks, three glue cells and kf_ctrl |
+
+Pins and signals: `doc/blocks.rst`. Design review and the runs that cover it:
+`doc/design_review.rst`. Design failures met on the way: `doc/notes/`. Recorded runs
+outside CI: `doc/runs.rst`.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+- `cells/` leaf SPICE subcircuits, one block a file; `top/` the macro; `rtl/` the logic.
+- `benches/` plain ngspice decks run by signoff (`signoff/kimflip.toml` lists them).
+- `scripts/` the logic's synthesis script and netlist converter, and the device-rating
+  measurement (`ratings_ctl.py`, `ratings.py`) with its tests in `tests/`.
+- `signoff/` the configuration, the copy of the locked limits, and `pending`.
+- `build/` everything generated (the synthesised netlist, rating lines, sign-off runs); never
+  committed.

@@ -4,7 +4,7 @@ export TMPDIR := /tmp
 
 CONFIG := signoff/kimflip.toml
 
-.PHONY: all ratings harvest test pending
+.PHONY: all ratings harvest test pending deps
 all: ctrl ratings
 
 # ---- logic begin
@@ -44,7 +44,11 @@ harvest: all
 	signoff sim $(CONFIG) harvest --corner tt
 
 # ---- the tests: the project's own tests, then the whole sign-off of every configuration
-test: all
+# what the tests import beyond the machine's tools: pytest, from the package registry
+deps:
+	@python3 -c "import pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check pytest
+
+test: deps all
 	python3 -m pytest -q tests
 	@$(MAKE) --no-print-directory pending
 	@set -e; for c in signoff/*.toml; do \
@@ -71,23 +75,5 @@ rc-extremes: all
 	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
 
 pending:
-	@echo "== signoff/# ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
-EXTRA := benches/extra.toml
-.PHONY: cal sweep zcd flip weak phase supply-order rc-extremes
-cal sweep: all
-	signoff sim $(EXTRA) $@ --corner tt
-zcd flip weak: all
-	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done
-# design review R1: the clock's first edge stepped over one clock period
-phase: all
-	signoff sim $(EXTRA) phase --corner tt --at clk_at=25u,75u,125u,175u,225u
-# design review R5: either supply first, RST_N released early, at 0 and 70 C
-supply-order: all
-	signoff sim $(EXTRA) order --corner tt --at vd_at=0,100u --at vh_at=0,100u --at temp=0,70
-# design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
-# corners carry res and cap high and low at 0 and 70 C)
-rc-extremes: all
-	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
-
-pending: what is not met or not built yet"
+	@echo "== signoff/pending: what is not met or not built yet"
 	@grep -v '^\s*\(#\|$$\)' signoff/pending

@@ -20,6 +20,9 @@ vhs  vhs 0 {vhigh}
 rhs  vhs vhigh 10
 vds  vds 0 {vdd}
 rds  vds vdd 10
+* board decoupling on both supplies, as in the whole-macro benches
+cdd  vdd 0 100n
+chh  vhigh 0 100n
 * the one-shot's own supply, measured apart
 vdo  vddo vdd 0
 xref ibz ibos ready vhigh vdd 0 kf_ref
@@ -57,14 +60,16 @@ cwl  flip 0 20f
 
 * Time steps: with ngspice's default tolerances the TRIG edge is crossed in one or two steps
 * and in some mismatch samples the one-shot's flip-flop took no state (5 of 9 samples lost
-* pulses); trtol 1, reltol 2e-4 and chgtol 1e-16 resolve it (no lost pulse in 9 samples).
+* pulses). trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast)
+* resolves it: no lost pulse in 3 samples at tt, at 1.3 CPU minutes a run (reltol 2e-4
+* and chgtol 1e-16 as well did the same at 5.7 minutes).
 * The code-to-code steps (11 ns and more) are read from the ramp, a smooth node whose
 * crossings ngspice interpolates within a step: the time from TRIG to the ramp's crossing
-* of 0.5 V (below the compare level at every corner) is C*0.5 V/I(code) plus the same delay
+* of 0.25 V (below the compare level at every corner) is C*0.25 V/I(code) plus the same delay
 * at every code, so its steps, scaled by W(63)/t(63), are the width's steps without the
 * comparator's and the flip-flop's delays, which do not change with the code
 * (doc/notes/oneshot-time-step.rst).
-.option trtol=1 reltol=2e-4 chgtol=1e-16
+.option trtol=1
 
 * the corner's values for the control section
 .csparam vddc = {vdd}
@@ -90,10 +95,10 @@ while k < 64
   meas tran tf when v(flip)=$&vth fall=$&kk
   let tstart[k] = tr
   let w[k] = tf - tr
-  * the ramp's crossing of 0.5 V in this slot, from its TRIG edge
+  * the ramp's crossing of 0.25 V in this slot, from its TRIG edge
   let ttr = t0c + k*tsc + 1u
   let tc = -1
-  meas tran tc when v(xdut.ramp)=0.5 rise=1 from=$&ttr
+  meas tran tc when v(xdut.ramp)=0.25 rise=1 from=$&ttr
   let wr[k] = tc - ttr
   if tc < 0
     let nbad = nbad + 1

@@ -1,0 +1,98 @@
+kimflip: recorded runs
+======================
+
+Runs of the benches that CI does not run (``benches/extra.toml``, ``make X``), and block
+runs made while designing, with the command that made each figure. Every figure here is
+from the schematic (transistors with junction areas and estimated wire loads; no layout is
+drawn yet). "Not run" says what has not been run yet.
+
+Zero-crossing comparators (``make zcd``: ``signoff sim benches/extra.toml zcd``)
+-------------------------------------------------------------------------------
+
+=========== ============ ============ ============ ============ =============== ========
+corner      rise (mV)    fall (mV)    delay rise   delay fall   qualifier held  I (nA)
+                                      at 75 V/s    at 75 V/s    (ZC_P, V)       each
+=========== ============ ============ ============ ============ =============== ========
+tt          +1.80        -15.16       8.8 us       14.5 us      1.80 (VDD)      95
+ss_cold     +1.69        -12.95       8.1 us       19.0 us      1.62 (VDD)      97
+ff_hot      +1.67        -17.98       2.0 us       17.0 us      1.98 (VDD)      98
+=========== ============ ============ ============ ============ =============== ========
+
+Plan: +2 / -15 mV, delay <= 20 us, <= 150 nA each. Untrimmed offset with mismatch: not run.
+
+Reference (CI bench ``ref``, ``signoff sim signoff/kimflip.toml ref``)
+----------------------------------------------------------------------
+
+=========== ========= ============== ========== ========= ===========
+corner      temp (C)  t_start_us     loop_gain  IBOS (nA) power (uW)
+=========== ========= ============== ========== ========= ===========
+tt          0 / 70    13.7 / 12.0    0.360 / 0.372   18.4 / 25.6   0.36 / 0.50
+ss_cold     0 / 70    5.2 / 4.0      0.369 / 0.381   15.1 / 21.4   0.27 / 0.38
+ff_hot      0 / 70    20.4 / 19.5    0.350 / 0.361   23.2 / 31.9   0.50 / 0.68
+=========== ========= ============== ========== ========= ===========
+
+Rows ref_startup (<= 500 us at 0 and 70 C) and ref_loop_gain (<= 0.9) met at every corner.
+kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
+
+One-shot (CI bench ``oneshot``)
+-------------------------------
+
+ONESHOT_TABLE
+
+Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra.toml flip``)
+---------------------------------------------------------------------------------------------
+
+Single flips from VBF = +3.0 V at five fixed widths, tt (the flip bench as built):
+
+=========== =========== ================== ===== ================
+width (us)  flip ratio  current at opening RES   LX settles in
+=========== =========== ================== ===== ================
+1.95        0.806       +11.2 mA           1     0.26 us
+2.05        0.830       +5.9 mA            1     0.20 us
+2.15        0.836       +0.55 mA           1     0.08 us
+2.25        0.818       -4.7 mA            0     0.17 us
+2.35        0.770       -9.8 mA            0     0.26 us
+=========== =========== ================== ===== ================
+
+RES changes sign between 2.15 and 2.25 us, as the search needs. Energy from VHIGH 0.19 nJ a
+flip (plan <= 0.5 nJ); the switches open 18 ns after the strobe (plan >= 10 ns);
+R(M1)+R(M2) = 3.02 ohm plus 0.4 ohm of estimated wiring at 40.7 mA, tt. Largest |Vgs|,
+|Vgd|, |Vgb|, |Vds| of the block's devices 5.00 V. ff_hot (an earlier version of the cell,
+before the S clamp): flip ratio 0.749-0.815, opening 11.6 ns after the strobe, 3.19 ohm,
+largest gate voltage 5.499 V. ss_cold: only two widths ran (0.819, 0.846) on an earlier
+version. Not run: R(M1)+R(M2) at ss, 70 C, VHIGH 4.5 V; the residue comparator's offset
+with mismatch.
+
+Sweep (``make sweep``)
+----------------------
+
+Not run end to end: a single flip takes 35 s (code 32) to 5 minutes (code 0) of CPU, so the
+128 runs take hours. From a copy of the deck at code 32 only, tt: the clamps carry 0.977
+(from +3 V) and 0.979 (from -3 V) of the leftover current (plan >= 0.95), VHIGH's peak
+current 0.32 and 0.85 mA (plan < 1 mA), LX settles in 0.47 us (plan <= 1 us), flip ratio
+0.27 and 0.28 (code 32 gives 1.31 us, an early opening); VHAR_P reached -1.33 V and LX
+-1.40 V (below the -0.7 V the clamps should hold): open. The search part of the sweep
+(flips, loss) is not written yet.
+
+Calibration (``make cal``)
+--------------------------
+
+CAL_RESULT
+
+Harvest at the slow and fast corners (CI bench ``harvest``)
+-----------------------------------------------------------
+
+HARVEST_CORNERS
+
+The review's cases
+------------------
+
+- ``make weak`` (R1): not run as a bench yet. A scratch run of kf_bridge and kf_zcd alone
+  (the other blocks stood in by resistors), tt, VP = 2.4 V, flipping off, gave -6e-5 uW into
+  the sink over 5-15 ms (20 pA of leakage), after the qualifier of
+  doc/notes/zcd-false-forward.rst; before it, -0.63 uW.
+- ``make phase`` (R1): not run yet.
+- ``make supply-order`` (R5): not run yet. ``tests/test_ctrl.py`` (in CI) covers reset with
+  READY low and KILL on a stuck flip on the logic alone.
+- ``make rc-extremes`` (R2): the oneshot bench at ss_cold (res and cap high, 0 C) and
+  ff_hot (low, 70 C): see the one-shot table.

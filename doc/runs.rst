@@ -37,7 +37,24 @@ kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
 One-shot (CI bench ``oneshot``)
 -------------------------------
 
-ONESHOT_TABLE
+``signoff sim signoff/kimflip.toml oneshot --corner C --samples 3`` (mismatch samples 1-3):
+
+============================= ============= ============= ================= ===============
+run                           w0_us         w63_us        step_min_ns       lost pulses
+============================= ============= ============= ================= ===============
+tt, trtol 1 (the bench now)   0.641-0.694   4.845-5.051   5.94-8.51         none
+tt, trtol 1, reltol 2e-4,     0.681-0.721   4.854-5.087   8.68-9.23         none
+chgtol 1e-16 (5.7 min a run)
+ss_cold, trtol 1 (*)          0.963, 0.970  7.51, 7.17    8.99, 8.96        sample 2: 20
+ff_hot, trtol 1 (*)           (none)        (none)        (none)            all three: FLIP
+                                                                            repeated while
+                                                                            TRIG was high
+============================= ============= ============= ================= ===============
+
+(*) with TRIG driven through the glue's and4 and 100 nF on the bench's supplies; the bench
+now drives TRIG through 1 kohm as designed, keeping the decoupling. Rows: w0_us <= 1.2,
+w63_us >= 3.0, step_min_ns >= 0. doc/notes/oneshot-lost-pulses.rst keeps the open failure.
+The 30-sample rows run in CI.
 
 Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra.toml flip``)
 ---------------------------------------------------------------------------------------------
@@ -77,7 +94,10 @@ current 0.32 and 0.85 mA (plan < 1 mA), LX settles in 0.47 us (plan <= 1 us), fl
 Calibration (``make cal``)
 --------------------------
 
-CAL_RESULT
+Not run to its end yet: a run at tt was stopped after 37 CPU minutes without reaching its
+14.5 ms, to free the machine for CI. The arming guard needs four clock edges after a flip,
+so the bench's tone is 300 Hz (a flip every 1.67 ms), not the plan's three clock periods
+(doc/notes/ctrl-arming-latency.rst).
 
 Harvest at the slow and fast corners (CI bench ``harvest``)
 -----------------------------------------------------------

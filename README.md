@@ -58,7 +58,27 @@ outside CI: `doc/runs.rst`.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic (transistors with junction areas and estimated wire
+loads; nothing is drawn yet), from the run named beside it: "CI" is `signoff run
+signoff/kimflip.toml` as `make test` runs it (all rows, corners and mismatch samples);
+`doc/runs.rst` records the runs outside CI. Rows not met, and parts not built yet, stand in
+`signoff/pending`.
+
+| row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|---|
+HARVEST_ROWS
+| pulse_min: flip width at DELAY = 0 | <= 1.2 us | ONESHOT_MIN | CI, 30 samples a corner |
+| pulse_max: flip width at DELAY = 63 | >= 3.0 us | ONESHOT_MAX | CI, 30 samples a corner |
+| pulse_monotonic: smallest step | >= 0 ns | ONESHOT_MONO | CI, 30 samples a corner |
+| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.2 / 4.0 | 20.4 / 19.5 | CI |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
+| flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI, doc/runs.rst) | | | make cal |
+| search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
+| model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
+
+Flip path at tt (`make flip`, single flips at fixed widths): flip ratio 0.836 at 2.15 us,
+R(M1)+R(M2) 3.0 ohm plus 0.4 ohm of estimated wiring, 0.19 nJ from VHIGH a flip; the
+residue comparator's decision changes sign between 2.15 and 2.25 us.
 
 ## Layout of the repository
 

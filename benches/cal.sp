@@ -29,7 +29,7 @@ meas tran vb8 find vbf at=$&t8r
 meas tran va8s find vbf at=$&t8a
 let ratio7 = abs(va7s)/abs(vb7)
 let ratio8 = abs(va8s)/abs(vb8)
-let ratio = (ratio7 < ratio8)*ratio7 + (ratio7 >= ratio8)*ratio8
+let ratio = (ratio7 lt ratio8)*ratio7 + (ratio7 ge ratio8)*ratio8
 meas tran cd find v(cald) at=$&t7r
 meas tran d0 find v(d0) at=$&t7r
 meas tran d1 find v(d1) at=$&t7r
@@ -37,8 +37,8 @@ meas tran d2 find v(d2) at=$&t7r
 meas tran d3 find v(d3) at=$&t7r
 meas tran d4 find v(d4) at=$&t7r
 meas tran d5 find v(d5) at=$&t7r
-let code = (d0>0.9) + 2*(d1>0.9) + 4*(d2>0.9) + 8*(d3>0.9) + 16*(d4>0.9) + 32*(d5>0.9)
-let cal_done = cd>0.9
+let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
+let cal_done = cd gt 0.9
 let w7_us = (t7f - t7r)*1e6
 print code cal_done w7_us ratio7 ratio8
 * the row's figure only for a frozen code: a search that did not finish gives no ratio

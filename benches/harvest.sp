@@ -37,8 +37,8 @@ meas tran d3 find v(d3) at=20.1m
 meas tran d4 find v(d4) at=20.1m
 meas tran d5 find v(d5) at=20.1m
 meas tran cd find v(cald) at=17m
-let code = (d0>0.9) + 2*(d1>0.9) + 4*(d2>0.9) + 8*(d3>0.9) + 16*(d4>0.9) + 32*(d5>0.9)
-let cal_done_at_17ms = cd>0.9
+let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
+let cal_done_at_17ms = cd gt 0.9
 meas tran t_ready when v(xk.ready)={vdd/2} rise=1
 let t_ready_us = t_ready*1e6
 print code cal_done_at_17ms t_ready_us p_noflip_uw

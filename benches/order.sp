@@ -17,10 +17,10 @@ meas tran d3 find v(d3) at=11.4m
 meas tran d4 find v(d4) at=11.4m
 meas tran d5 find v(d5) at=11.4m
 meas tran cd find v(cald) at=11.4m
-let code = (d0>0.9) + 2*(d1>0.9) + 4*(d2>0.9) + 8*(d3>0.9) + 16*(d4>0.9) + 32*(d5>0.9)
-let cal_done = cd>0.9
+let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
+let cal_done = cd gt 0.9
 * the longest FLIP pulse
-let fl = v(xk.flip) > 0.9
+let fl = v(xk.flip) gt 0.9
 let tv = time
 let len = length(fl)
 let i = 1

@@ -16,7 +16,7 @@ foreach k 1 2 3 4
   let t1 = $k*2.5e-3 - 1.25e-3
   let t2 = $k*2.5e-3 + 1.25e-3
   let n = 0
-  let fl = v(xk.flip) > 0.9
+  let fl = v(xk.flip)  gt  0.9
   let len = length(fl)
   let i = 1
   let tv = time

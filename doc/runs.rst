@@ -102,7 +102,20 @@ so the bench's tone is 300 Hz (a flip every 1.67 ms), not the plan's three clock
 Harvest at the slow and fast corners (CI bench ``harvest``)
 -----------------------------------------------------------
 
-HARVEST_CORNERS
+From the clean-clone CI run of the harvest bench (``signoff run signoff/kimflip.toml``, all
+three corners, before the bench's printing was mended):
+
+=========== ============ ============== ======= ============= ============ =============
+corner      p_flip_uw    p_noflip_uw    gain    DELAY at 20ms  CAL_DONE     v_gate_max
+=========== ============ ============== ======= ============= ============ =============
+tt          39.7         39.7           1.00    63            low          5.12 V
+ff_hot      -0.0015      -0.0015        1.00    40            low          5.95 V
+=========== ============ ============== ======= ============= ============ =============
+
+ss_cold had not finished when this was written. doc/notes/harvest-no-calibration.rst keeps
+the open failure. The oneshot rows in the same CI run: tt 27 of 30 runs printed widths
+(w0 0.647-0.748 us, w63 4.91-5.21 us, smallest step -6.7 to 4.9 ns), ss_cold 15 of 29
+(w0 0.944-1.033 us, w63 7.01-7.84 us, step 7.4-10.1 ns).
 
 The review's cases
 ------------------

@@ -25,3 +25,12 @@ Fix
   macro: it makes the synthesised logic's flip-flops take wrong states
   (doc/notes/ctrl-spice-timestep.rst). The harvest bench also holds its time step to 5 us,
   the largest at which the logic's flip-flops were seen right.
+
+Second finding: the compatibility mode
+  The harvest bench then still ran past 60 CPU minutes under the sign-off tool while the
+  same deck in plain ngspice was much faster. The tool's start-up file selects ngspice's
+  HSPICE compatibility mode (ngbehavior hsa): with it, the first 2.4 ms of the harvest deck
+  had not finished after 11.8 CPU minutes; without it, they took 4.0 CPU minutes (2133 time
+  points). The configurations now unset it ([spice] init); the zcd bench gave the same
+  thresholds within 0.1 mV either way. The harvest bench also measures over half periods
+  (25.1 ms in all, not 40.5 ms), as the bridge and the flip path are symmetric.

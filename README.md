@@ -66,15 +66,24 @@ signoff/kimflip.toml` as `make test` runs it (all rows, corners and mismatch sam
 
 | row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-HARVEST_ROWS
-| pulse_min: flip width at DELAY = 0 | <= 1.2 us | ONESHOT_MIN | CI, 30 samples a corner |
-| pulse_max: flip width at DELAY = 63 | >= 3.0 us | ONESHOT_MAX | CI, 30 samples a corner |
-| pulse_monotonic: smallest step | >= 0 ns | ONESHOT_MONO | CI, 30 samples a corner |
+| harvest: power into 3.0 V, calibrated | >= 60 uW | 39.7 (not met) | (see doc/runs.rst) | about 0 (not met) | CI |
+| harvest_gain: over flipping disabled | >= 2.2 | 1.00 (not met) | | 1.00 (not met) | CI |
+| supply_power: VHIGH and VDD after the freeze | <= 6 uW | no figure (the code never froze) | | | CI |
+| rating_gate: largest Vgs, Vgd, Vgb | <= 5.5 V | 5.12 | | 5.95 (not met) | CI |
+| rating_drain: largest Vds | <= 10.5 V | 5.12 | | 5.95 | CI |
+| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.647-0.748 (27 of 30 runs) | 0.944-1.033 (15 of 29) | no run printed a width | CI, 30 samples a corner |
+| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 4.91-5.21 | 7.01-7.84 | no run printed a width | CI, 30 samples a corner |
+| pulse_monotonic: smallest step | >= 0 ns | -6.7 to 4.9 (not met) | 7.4-10.1 | | CI, 30 samples a corner |
 | ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.2 / 4.0 | 20.4 / 19.5 | CI |
 | ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
 | flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI, doc/runs.rst) | | | make cal |
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
+
+The whole macro does not do its job yet: at tt the start-up search ran the code to 63 without
+freezing it and the flips gave no power over the bridge alone (doc/notes/harvest-no-calibration.rst).
+The runs "with figures" are those in which every one of the 64 pulses came; the others lost
+or repeated pulses (doc/notes/oneshot-lost-pulses.rst).
 
 Flip path at tt (`make flip`, single flips at fixed widths): flip ratio 0.836 at 2.15 us,
 R(M1)+R(M2) 3.0 ohm plus 0.4 ohm of estimated wiring, 0.19 nJ from VHIGH a flip; the

@@ -14,7 +14,7 @@
 
 .control
 save v(vdd) v(vhar_p) v(vhar_n) v(xk.flip) v(cald) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 1u 14.5m 0 5u
+tran 1u 14.5m 0 2u
 let vbf = v(vhar_p) - v(vhar_n)
 * flips 7 and 8: VBF at FLIP's rising edge, and 1 us after its falling edge
 meas tran t7r when v(xk.flip)={vdd/2} rise=7

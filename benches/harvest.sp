@@ -18,7 +18,7 @@
 save v(vdd) v(vhar_p) v(vhar_n) v(vrect) i(vs) i(vh) i(vd) v(cald) v(vhs) v(vds)
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xk.flip) v(xk.ready)
 .include build/ratings/harvest_save.inc
-tran 1u 25.1m 0 5u
+tran 1u 25.1m 0 2u
 * harvested power: what the macro delivers into the 3.0 V node, i.e. into the sink
 let p_sink = v(vrect)*i(vs)
 meas tran pf avg p_sink from=17.6m to=20.1m

@@ -9,7 +9,7 @@
 
 .control
 save v(vdd) v(xk.flip) v(cald) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 1u 11.5m 0 5u
+tran 1u 11.5m 0 2u
 meas tran d0 find v(d0) at=11.4m
 meas tran d1 find v(d1) at=11.4m
 meas tran d2 find v(d2) at=11.4m

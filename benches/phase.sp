@@ -9,7 +9,7 @@
 
 .control
 save v(vdd) v(xk.flip)
-tran 1u 11.25m 0 5u
+tran 1u 11.25m 0 2u
 let nmin = 99
 let nmax = 0
 foreach k 1 2 3 4

@@ -10,7 +10,7 @@
 
 .control
 save v(vdd) i(vs) v(vhar_p) v(vhar_n)
-tran 2u 15m 0 5u
+tran 2u 15m 0 2u
 meas tran isink avg i(vs) from=5m to=15m
 meas tran imin min i(vs) from=5m to=15m
 let i_sink_avg_na = isink*1e9

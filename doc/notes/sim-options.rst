@@ -23,8 +23,7 @@ Fix
   slightly; 0.5 is undamped). With both, the idle block ran 1 ms in 7 s with 523 time
   points; with either alone it still stalled. Gear integration was not used for the whole
   macro: it makes the synthesised logic's flip-flops take wrong states
-  (doc/notes/ctrl-spice-timestep.rst). The harvest bench also holds its time step to 5 us,
-  the largest at which the logic's flip-flops were seen right.
+  (doc/notes/ctrl-spice-timestep.rst).
 
 Second finding: the compatibility mode
   The harvest bench then still ran past 60 CPU minutes under the sign-off tool while the
@@ -34,3 +33,11 @@ Second finding: the compatibility mode
   points). The configurations now unset it ([spice] init); the zcd bench gave the same
   thresholds within 0.1 mV either way. The harvest bench also measures over half periods
   (25.1 ms in all, not 40.5 ms), as the bridge and the flip path are symmetric.
+
+Third finding: the time step limit
+  With a 5 us limit on the step (enough for the logic alone), the whole macro at tt took
+  no flip: at the first zero crossing (2.518 ms) ARMED fell, the residue comparator's latch
+  changed and the search took a decision, all in one step, while FLIP, TRIG and the switch
+  gate never moved; the code then ran to 63 and the harvest was the bridge's alone (39.7
+  uW, gain 1.00). The same deck with a 2 us limit flipped at 2.519 ms with a 1.35 us pulse
+  (code 32) and took VBF from +3.0 V to -2.0 V. The whole-macro benches now hold 2 us.

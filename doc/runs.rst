@@ -31,7 +31,9 @@ ss_cold     0 / 70    5.2 / 4.0      0.369 / 0.381   15.1 / 21.4   0.27 / 0.38
 ff_hot      0 / 70    20.4 / 19.5    0.350 / 0.361   23.2 / 31.9   0.50 / 0.68
 =========== ========= ============== ========== ========= ===========
 
-Rows ref_startup (<= 500 us at 0 and 70 C) and ref_loop_gain (<= 0.9) met at every corner.
+Rows ref_startup (<= 500 us at 0 and 70 C) and ref_loop_gain (<= 0.9) met at every corner,
+with and without ngspice's compatibility mode (without it, a later run: t_start_us 3.84 to
+20.34, loop_gain 0.361 to 0.369 across the corners; ss_cold at 0 C took 28 CPU minutes).
 kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
 
 One-shot (CI bench ``oneshot``)

@@ -80,8 +80,12 @@ signoff/kimflip.toml` as `make test` runs it (all rows, corners and mismatch sam
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
 
-The whole macro does not do its job yet: at tt the start-up search ran the code to 63 without
-freezing it and the flips gave no power over the bridge alone (doc/notes/harvest-no-calibration.rst).
+The harvest figures above come from a CI run with a 5 us step limit, at which the macro's
+latches took wrong states at the first flip: the code ran to 63 without freezing and the
+flips gave no power over the bridge alone (doc/notes/harvest-no-calibration.rst,
+doc/notes/sim-options.rst). With a 2 us limit, which the benches now hold, the first flip
+came as designed (VBF +3.0 to -2.0 V at code 32, tt); a whole harvest run at 2 us had not
+finished when this was written.
 The runs "with figures" are those in which every one of the 64 pulses came; the others lost
 or repeated pulses (doc/notes/oneshot-lost-pulses.rst).
 

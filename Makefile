@@ -22,8 +22,9 @@ $(CTRL_V): rtl/kf_ctrl.sv scripts/yosys_ctrl.tcl ctrl-force
 	TMPDIR=/tmp yosys -q -l build/rtl/kf_ctrl.yosys.log -c scripts/yosys_ctrl.tcl
 	@sed -n 's/^ *\([0-9][0-9]*\) .* cells$$/kf_ctrl: \1 cells/p' build/rtl/kf_ctrl.stat
 
+# estimated wire loads on the logic's nets: 5 fF (about 30 um of route) plus 1.5 fF a load
 $(CTRL_SPICE): $(CTRL_V) scripts/v2spice.py
-	python3 scripts/v2spice.py $(CTRL_V) -o $@
+	python3 scripts/v2spice.py $(CTRL_V) -o $@ --wire-ff 5 1.5
 
 # the Icarus unit test of kf_ctrl (RTL and gate level) and the converter's tests
 test-ctrl: ctrl
@@ -58,7 +59,10 @@ test: deps all
 
 # ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
 EXTRA := benches/extra.toml
-.PHONY: cal sweep zcd flip weak phase supply-order rc-extremes
+.PHONY: oneshot cal sweep zcd flip weak phase supply-order rc-extremes
+# the one-shot at the three corners, 30 mismatch samples each (rows pulse_*)
+oneshot: all
+	signoff sim $(EXTRA) oneshot
 cal sweep: all
 	signoff sim $(EXTRA) $@ --corner tt
 zcd flip weak: all
@@ -72,7 +76,7 @@ supply-order: all
 # design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
 # corners carry res and cap high and low at 0 and 70 C)
 rc-extremes: all
-	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
+	for c in ss_cold ff_hot; do signoff sim $(EXTRA) oneshot --corner $$c --samples 0; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

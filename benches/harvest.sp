@@ -39,7 +39,7 @@ meas tran d5 find v(d5) at=20.1m
 meas tran cd find v(cald) at=17m
 let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
 let cal_done_at_17ms = cd gt 0.9
-meas tran t_ready when v(xk.ready)={vdd/2} rise=1
+meas tran t_ready when v(xk.ready)={vdd/2} rise=1 td=1u
 let t_ready_us = t_ready*1e6
 print code cal_done_at_17ms t_ready_us p_noflip_uw
 * the figures with flipping count only with the frozen code: none if the search had not

@@ -43,7 +43,7 @@ rb2 s2 d2 1k
 rb3 s3 d3 1k
 rb4 s4 d4 1k
 rb5 s5 d5 1k
-vtr st 0 pulse(0 {vdd} {t0 + 1u} 10n 10n 0.5u {ts})
+vtr st 0 pulse(0 {vdd} {t0 + 1u} 10n 10n 50n {ts})
 rtr st trig 1k
 
 * FLIP's next stage

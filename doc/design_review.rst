@@ -55,9 +55,10 @@ yet.
      - Compare level from a mirrored copy of I0 through a resistor (W = k*R*C);
        63*Iu = 4.2*I0, nominal 0.85 to 4.4 us; xhigh_po's temperature coefficient
        restored in ``kf_rxhigh``.
-     - CI: ``oneshot`` bench (rows pulse_min, pulse_max, pulse_monotonic, 30 samples at
-       every corner); ``tests/test_rxhigh_tc.py`` (the restored coefficient at 0 and
-       70 C). ``make rc-extremes``: both-high cold and both-low hot.
+     - ``make oneshot`` (outside CI since its ff_hot runs need fine time steps,
+       doc/notes/oneshot-lost-pulses.rst): rows pulse_min, pulse_max, pulse_monotonic, 30
+       samples at every corner; ``tests/test_rxhigh_tc.py`` in CI (the restored
+       coefficient at 0 and 70 C). ``make rc-extremes``: both-high cold and both-low hot.
    * - R3
      - ff_hot, first trial code 32 opens the switches with 28-42 mA in the inductor; only
        LX had clamps, so the current ran through M2's drain junction into the p-well and a

@@ -309,7 +309,7 @@ def bit_label(bit):
     return name if idx is None else f"{name}[{idx}]"
 
 
-def convert(text, spice_cells, outputs, top=None, source="netlist"):
+def convert(text, spice_cells, outputs, top=None, source="netlist", wire_ff=None):
     modules = parse_verilog(text)
     if not modules:
         raise ConversionError("no module in the netlist")
@@ -435,6 +435,13 @@ def convert(text, spice_cells, outputs, top=None, source="netlist"):
            + (f"; {removed} fill/tap/decap cells dropped." if removed else "."),
            f".subckt {top} {' '.join(names)}"]
     out += lines
+    if wire_ff is not None:
+        # estimated wire load on every net a cell drives: wire_ff[0] fF plus wire_ff[1] fF a load
+        base, per = wire_ff
+        out.append(f"* estimated wire loads: {base:g} fF plus {per:g} fF a load on each driven net")
+        for k, n in enumerate(sorted(d for d in drivers if drivers[d] != "port")):
+            c = base + per * len(loads.get(n, []))
+            out.append(f"CW{k} {n} VSS {c:g}f")
     out += [f".ends {top}", ""]
     return "\n".join(out), len(lines)
 
@@ -446,13 +453,16 @@ def main(argv=None):
     ap.add_argument("--top")
     ap.add_argument("--spice-lib", default=DEFAULT_SPICE_LIB)
     ap.add_argument("--liberty", default=DEFAULT_LIBERTY)
+    ap.add_argument("--wire-ff", nargs=2, type=float, metavar=("BASE", "PER_LOAD"),
+                    help="add an estimated wire load of BASE + PER_LOAD * loads fF on each driven net")
     args = ap.parse_args(argv)
     try:
         with open(args.netlist) as f:
             text = f.read()
         spice_cells = read_spice_headers(args.spice_lib)
         outputs = read_liberty_outputs(args.liberty)
-        deck, count = convert(text, spice_cells, outputs, args.top, source=args.netlist)
+        deck, count = convert(text, spice_cells, outputs, args.top, source=args.netlist,
+                              wire_ff=args.wire_ff)
     except (ConversionError, OSError) as e:
         print(f"v2spice: error: {e}", file=sys.stderr)
         return 1

@@ -135,5 +135,11 @@ def test_spice_subcircuit(built):
     for words in insts:
         assert words[-1] in from_kit, words
         assert len(words) - 2 == from_kit[words[-1]], words
-    body = [l for l in text if l and not l.startswith(("*", "X", ".subckt", ".ends"))]
-    assert body == [], body  # no ideal element of any kind
+    # besides the cells only estimated wire loads: one capacitor from a net to VSS, a few fF
+    caps = [l.split() for l in text if l.startswith("CW")]
+    for name, net, gnd, val in caps:
+        assert gnd == "VSS" and net != "VSS", (name, net, gnd)
+        assert val.endswith("f") and 0 < float(val[:-1]) <= 60, (name, val)
+    assert len(caps) >= len(insts) // 2
+    body = [l for l in text if l and not l.startswith(("*", "X", "CW", ".subckt", ".ends"))]
+    assert body == [], body  # no source, switch or other element

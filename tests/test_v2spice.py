@@ -85,3 +85,26 @@ def test_missing_input_fails(tmp_path):
                        capture_output=True, text=True)
     assert r.returncode != 0
     assert "error" in r.stderr
+
+
+def test_wire_loads_known_answer(kit):
+    # every net a cell drives gets BASE + PER_LOAD * (its loads) fF; ports driven from outside
+    # get none; a doubled per-load figure must show in the values
+    text = (CASES / "v2spice_ok.v").read_text()
+    plain, _ = v2spice.convert(text, *kit, source="v2spice_ok.v")
+    deck, _ = v2spice.convert(text, *kit, source="v2spice_ok.v", wire_ff=(2.0, 1.5))
+    caps = [l.split() for l in deck.splitlines() if l.startswith("CW")]
+    assert caps, "no wire loads written"
+    plain_nodes = set()
+    for l in plain.splitlines():
+        if l.startswith("X"):
+            plain_nodes.update(l.split()[1:-1])
+    for name, net, gnd, val in caps:
+        assert gnd == "VSS" and net in plain_nodes
+        assert net not in ("CLK", "RST_N", "A", "B0", "B1", "VDD", "VSS")
+        assert val.endswith("f") and float(val[:-1]) >= 2.0
+    doubled, _ = v2spice.convert(text, *kit, source="v2spice_ok.v", wire_ff=(2.0, 3.0))
+    vals1 = [float(c[3][:-1]) - 2.0 for c in caps]
+    vals2 = [float(l.split()[3][:-1]) - 2.0 for l in doubled.splitlines() if l.startswith("CW")]
+    assert vals2 == [2 * v for v in vals1]
+    assert any(v > 0 for v in vals1)

@@ -1,28 +1,51 @@
-Whole macro: the search does not freeze a code, flipping gives no gain (open)
-=============================================================================
+Whole macro: the logic's states depend on the time steps; no calibrated harvest yet (open)
+=========================================================================================
 
 Seen
-  Schematic, the harvest bench in a clean-clone CI run (``signoff run``, all corners):
+  Schematic, the harvest bench at tt unless said, all with a 2 us step limit:
 
-  - tt: 39.7 uW with flipping and 39.7 uW without (gain 1.00); at 20 ms DELAY read 63
-    (111111) and CAL_DONE was low, so five "early" decisions had been taken and the sixth
-    never came; READY rose at once.
-  - ff_hot: about 0 uW in both halves (the bridge delivered nothing), DELAY 40, no CAL_DONE.
-  - v_gate_max: tt 5.12 V, ff_hot 5.95 V, both on the residue comparator's tail device
-    (xk.xrs.xmt), over the 5.5 V rating at ff_hot.
-
-  An earlier whole-macro run (plain ngspice, 3 ms, tt, a time step limit of 2 us and an
-  earlier flip-switch cell) flipped once at 2.5 ms with code 32: VBF from +3.0 V to -0.77 V,
-  the residue comparator read "early", ARMED fell with FLIP as designed.
+  - A clean-clone CI run at a 5 us limit: 39.7 uW with and without flipping (gain 1.00), the
+    code ran to 63 without CAL_DONE; ff_hot about 0 uW. At 5 us the macro took no flip at the
+    first zero crossing, yet ARMED fell and the search took a decision.
+  - The next CI run (2 us, the harvest bench's limit then 100 minutes): the harvest at tt had
+    not finished after 100 minutes, so no harvest row had a value.
+  - 3 ms runs (`signoff sim`, a deck saving FLIP, TRIG, ARMED and DELAY): with the one-shot of
+    that day, at 2.518 ms ARMED fell and DELAY5 fell, and DELAY5 rose again at 2.75 ms, while
+    FLIP and TRIG were low at every saved time point and VBF stayed at +2.8 V: no flip, but
+    the logic moved as if one had happened. An earlier 3 ms run had flipped at 2.519 ms
+    (1.35 us at code 32, VBF +3.0 to -2.0 V).
+  - A whole 25.1 ms run with the committed cells of that day did not finish in 75 CPU
+    minutes; the same deck stopped and resumed at every simulated ms (so with a slightly
+    different step sequence) finished in 12 CPU minutes, with no flip at all, the code moving
+    anyway (100, 110, 010, 111) and VBF held at 0 V after FLIP_EN fell.
 
 Cause
-  Not found yet. Five "early" decisions in a row, up to a 5 us pulse that must open late,
-  point at the residue decision (RES, or its direction DIR in kf_ctrl) or at flips whose
-  switches never closed (then the switch current is zero at the strobe and RES is whatever
-  the comparator resolves). ff_hot adds the one-shot's repeated pulses
-  (doc/notes/oneshot-lost-pulses.rst), which can hold the switches closed.
+  The kit's logic cells are netlists of transistors whose internal nodes carry a few fF,
+  charges under ngspice's charge tolerance (chgtol 1e-14 C): the step control does not see
+  them switch, and a flip-flop or latch can take a state within one step, or a pulse can
+  begin and end inside one step. The one-shot bench shows it directly: a ff_hot sample gives
+  one clean pulse a slot at a 0.1 ns step limit or with chgtol 1e-16 and trtol 1, and
+  repeated or lost pulses at the bench's own steps (doc/notes/oneshot-lost-pulses.rst).
+  The same kit cells make kf_ctrl, the glue and the one-shot's flip-flop, so the
+  whole-macro result depends on the step sequence.
 
-Next
-  A 5.6 ms tt run saving FLIP, FLIP_G, G, S, RES, ARMED, KILL and the comparator outputs
-  (started from the CI run's deck) is the first look; then the flip bench with the macro's
-  one-shot in place of its bench pulse.
+Tried
+  ================================================== =========================================
+  setting (3 ms at tt unless said)                   outcome
+  ================================================== =========================================
+  2 us limit, default tolerances                     3.6 to 4.8 CPU minutes; wrong states
+  5 us and 10 us limit with trtol 1                  not done after 17 CPU minutes
+  2 us and 10 us with chgtol 1e-16                   not done after 17 CPU minutes
+  10 us limit, breakpoints every 2 us for 160 us     slower than the 2 us limit
+  around each zero crossing
+  estimated wire loads on the logic's nets           first 0.2 ms not done in 5 CPU minutes
+  (5 fF + 1.5 fF a load)                             (114 s without them)
+  ================================================== =========================================
+
+Fix
+  Open. The whole-macro benches keep the 2 us limit; kf_ctrl now carries estimated wire loads
+  (scripts/v2spice.py --wire-ff, set in the Makefile) and the one-shot's reset path was mended
+  (doc/notes/oneshot-lost-pulses.rst). The harvest rows stand in signoff/pending. What is
+  next: a whole-macro run with chgtol 1e-16 and trtol 1 as the reference for what the
+  circuit does (a 25.1 ms run at tt was started for it, doc/runs.rst), then a bench whose
+  logic events are resolved at a cost that fits CI.

@@ -1,26 +1,47 @@
-One-shot bench: lost and repeated pulses in some runs (open)
-============================================================
+One-shot bench: lost and repeated pulses (reset path mended; simulator part open)
+================================================================================
 
 Seen
   Schematic, oneshot bench (64 codes, one TRIG a 9.5 us slot), mismatch samples:
 
   - with ngspice's default tolerances, 5 of 9 samples (3 a corner) lost pulses: no FLIP in
-    some slots (tt sample 2: slots 54 and 58); the TRIG edge was crossed in two time steps;
-  - with trtol 1 alone, tt gave 3 good samples of 3 (1.3 CPU minutes a run), ss_cold 2 of 3
-    (one lost 20 of 64 pulses), and ff_hot none: there FLIP rose three times while TRIG was
-    high (widths 0.46, 0.59 and 0.33 us at code 0), i.e. the one-shot fired again after its
-    own reset;
-  - with trtol 1, reltol 2e-4 and chgtol 1e-16 (the setting the bench was designed with),
-    9 samples at the three corners and 3 more at tt gave no lost pulse, at 5.7 CPU minutes a
-    run: 90 runs would take about 8.5 CPU hours, past CI's time.
+    some slots (tt sample 2: slots 54 and 58);
+  - with trtol 1, the bench's setting, CI's run gave widths in 27 of 30 runs at tt and 15 of
+    29 at ss_cold; at ff_hot FLIP rose again, without a TRIG edge, a few ns after it fell;
+  - with trtol 1, reltol 2e-4 and chgtol 1e-16, 12 samples lost no pulse, at 5.7 CPU
+    minutes a run (about 8.5 CPU hours for the 90 runs).
 
-Cause
-  Not found yet. The lost pulses change with the simulator's tolerances, which points at the
-  flip-flop (sky130_fd_sc_hd__dfrtp_1, clocked by TRIG) taking its state inside one coarse
-  time step; the repeated pulses at ff_hot may be the same, or a real race between the
-  comparator's reset release and the flip-flop. Adding 100 nF of decoupling to the bench's
-  supplies did not change ff_hot.
+Cause, first part: the reset path (a real weakness, mended)
+  The comparator's output OUT1 went through a buffer straight onto the flip-flop's RESET_B,
+  and the comparator's tail and the ramp's reset switch followed RUN. So the reset ended as
+  soon as it had begun: RUN fell, the ramp emptied, the comparator let go and RESET_B rose
+  again, a pulse about as short as the flip-flop's own reset delay, under the kit's
+  minimum reset pulse width for a slow edge (0.83 ns at 0.5 ns slew in the cell's timing
+  file). A runt reset can leave the flip-flop half-cleared.
 
-Fix
-  Open. The bench keeps trtol 1 (so CI can run its 90 runs); the rows pulse_min, pulse_max
-  and pulse_monotonic stand in signoff/pending with this note until the cause is known.
+Fix, first part
+  kf_oneshot now ends a pulse in order: the trip sets a reset latch RL = TRP or (RL and RUN)
+  (an a21o with its output fed back), which holds RESET_B low until RUN has fallen; the
+  comparator stays on (EN = RUN or RL) while RUNB empties the ramp, and RESET_B is released
+  only once the ramp is below LEV. The control nets carry estimated wire loads (10-20 fF).
+  The bench's TRIG is 50 ns high, as in the macro, where FLIP clears ARMED at once and TRIG
+  falls a few ns after FLIP rises (a 0.5 us TRIG fell within ns of the reset at ff_hot,
+  code 0).
+
+Cause, second part: the simulator's time step (open)
+  With the reset path mended, 2 samples a corner at trtol 1: tt 2 of 2 and ss_cold 2 of 2
+  gave all 64 pulses; ff_hot 0 of 2 (FLIP fell with TRIG's falling edge, 61 ns wide, in
+  every slot of one sample). The same ff_hot sample run with a 0.1 ns step limit gives one
+  clean pulse, which runs until the comparator trips; with the bench's steps the
+  flip-flop's slave latch changed state in one 1-2 ns step while its clock was low and its
+  reset high, which the cell cannot do. The internal nodes of the kit's logic cells carry
+  a few fF, charges under ngspice's charge tolerance (chgtol 1e-14 C), so the step control
+  does not see them switch: with chgtol 1e-16 and trtol 1 the ff_hot sample gave all 64
+  pulses (w0 0.50 us, w63 3.40 us, smallest step 0.68 ns) at 4.9 CPU minutes a run. Gear
+  integration, no device bypass, no xmu and chgtol 1e-15 did not help.
+
+Where it stands
+  The rows pulse_min, pulse_max and pulse_monotonic stand in signoff/pending. Their 90 runs
+  need the tight charge tolerance (about 7 CPU hours), past CI's time: the bench runs
+  outside CI (``make oneshot``) until the one-shot's logic is simulated in a way that the
+  step control sees, or the bench is cut to the runs that fit.

@@ -113,11 +113,24 @@ Not run to its end yet: a run at tt was stopped after 37 CPU minutes without rea
 so the bench's tone is 300 Hz (a flip every 1.67 ms), not the plan's three clock periods
 (doc/notes/ctrl-arming-latency.rst).
 
-Harvest at the slow and fast corners (CI bench ``harvest``)
------------------------------------------------------------
+Harvest (CI bench ``harvest``)
+------------------------------
 
-From the clean-clone CI run of the harvest bench (``signoff run signoff/kimflip.toml``, all
-three corners, before the bench's printing was mended):
+- ``signoff sim signoff/kimflip.toml harvest`` (all three corners, the committed cells, a
+  45-minute limit): no corner finished; no figure.
+- The same bench at tt with the one-shot of the day before its last change, stopped and
+  resumed at every simulated ms to print progress: finished in 12 CPU minutes (about 22
+  CPU seconds a simulated ms after the first ms), no flip at any saved time point, the code
+  moving anyway (100, 110, 010, 111), CAL_DONE low, VBF held at 0 V after FLIP_EN fell,
+  v_gate_max = v_drain_max = 5.28 V.
+- The same bench at tt with the committed cells of the day before: not finished after 75
+  CPU minutes (stopped).
+- With chgtol 1e-16 and trtol 1 (the tolerance that resolves the logic in the one-shot
+  bench): not at 1 ms after 17 CPU minutes (stopped). The circuit's own answer to the harvest
+  is therefore still unknown.
+
+An earlier clean-clone CI run at a 5 us step limit (``signoff run``, before the bench's
+printing was mended):
 
 =========== ============ ============== ======= ============= ============ =============
 corner      p_flip_uw    p_noflip_uw    gain    DELAY at 20ms  CAL_DONE     v_gate_max
@@ -126,10 +139,7 @@ tt          39.7         39.7           1.00    63            low          5.12 
 ff_hot      -0.0015      -0.0015        1.00    40            low          5.95 V
 =========== ============ ============== ======= ============= ============ =============
 
-ss_cold had not finished when this was written. doc/notes/harvest-no-calibration.rst keeps
-the open failure. The oneshot rows in the same CI run: tt 27 of 30 runs printed widths
-(w0 0.647-0.748 us, w63 4.91-5.21 us, smallest step -6.7 to 4.9 ns), ss_cold 15 of 29
-(w0 0.944-1.033 us, w63 7.01-7.84 us, step 7.4-10.1 ns).
+doc/notes/harvest-no-calibration.rst keeps the open failure.
 
 The review's cases
 ------------------

@@ -45,7 +45,10 @@ Tried
 Fix
   Open. The whole-macro benches keep the 2 us limit; kf_ctrl now carries estimated wire loads
   (scripts/v2spice.py --wire-ff, set in the Makefile) and the one-shot's reset path was mended
-  (doc/notes/oneshot-lost-pulses.rst). The harvest rows stand in signoff/pending. What is
-  next: a whole-macro run with chgtol 1e-16 and trtol 1 as the reference for what the
-  circuit does (a 25.1 ms run at tt was started for it, doc/runs.rst), then a bench whose
-  logic events are resolved at a cost that fits CI.
+  (doc/notes/oneshot-lost-pulses.rst). The harvest rows stand in signoff/pending, and the
+  bench has a 30-minute limit (the committed cells did not finish in 45 minutes at any
+  corner; with the mended one-shot the first 12 us of the supply ramp alone took minutes).
+  A whole-macro run with chgtol 1e-16 and trtol 1, meant as the reference for what the
+  circuit does, had not reached 1 ms after 17 CPU minutes. What is next: find why the
+  start-up is slow with the mended one-shot, then a bench whose logic events are resolved
+  at a cost that fits CI.

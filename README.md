@@ -60,34 +60,34 @@ outside CI: `doc/runs.rst`.
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 loads; nothing is drawn yet), from the run named beside it: "CI" is `signoff run
-signoff/kimflip.toml` as `make test` runs it (all rows, corners and mismatch samples);
-`doc/runs.rst` records the runs outside CI. Rows not met, and parts not built yet, stand in
-`signoff/pending`.
+signoff/kimflip.toml` as `make test` runs it; `doc/runs.rst` records the runs outside CI
+(`make X`). Rows not met, and parts not built yet, stand in `signoff/pending`.
+
+**The whole macro does not yet calibrate or harvest in simulation.** In the whole-macro
+bench the kit's logic cells (kf_ctrl, the glue, the one-shot's flip-flop) take states
+within single time steps of ngspice, so flips and search decisions come or go with the step
+sequence: no run has shown a frozen code, and the harvest rows are open
+(doc/notes/harvest-no-calibration.rst). The blocks work on their own benches.
 
 | row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| harvest: power into 3.0 V, calibrated | >= 60 uW | 39.7 (not met) | (see doc/runs.rst) | about 0 (not met) | CI |
-| harvest_gain: over flipping disabled | >= 2.2 | 1.00 (not met) | | 1.00 (not met) | CI |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | no figure: the run did not finish in 45 minutes | the same | the same | signoff sim, all corners |
+| harvest_gain: over flipping disabled | >= 2.2 | no figure | | | CI |
 | supply_power: VHIGH and VDD after the freeze | <= 6 uW | no figure (the code never froze) | | | CI |
-| rating_gate: largest Vgs, Vgd, Vgb | <= 5.5 V | 5.12 | | 5.95 (not met) | CI |
-| rating_drain: largest Vds | <= 10.5 V | 5.12 | | 5.95 | CI |
-| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.647-0.748 (27 of 30 runs) | 0.944-1.033 (15 of 29) | no run printed a width | CI, 30 samples a corner |
-| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 4.91-5.21 | 7.01-7.84 | no run printed a width | CI, 30 samples a corner |
-| pulse_monotonic: smallest step | >= 0 ns | -6.7 to 4.9 (not met) | 7.4-10.1 | | CI, 30 samples a corner |
-| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.2 / 4.0 | 20.4 / 19.5 | CI |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
-| flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI, doc/runs.rst) | | | make cal |
+| rating_gate, rating_drain: largest Vgs, Vgd, Vgb; Vds | <= 5.5 V; <= 10.5 V | no figure (the same runs) | | | signoff sim, all corners |
+| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.737 (nominal); 0.670-0.699 (2 samples) | 1.000-1.043 (2 samples) | 0.502 (1 sample, fine tolerances) | make oneshot |
+| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.103; 5.060-5.099 | 7.583-7.722 | 3.403 | make oneshot |
+| pulse_monotonic: smallest step | >= 0 ns | 4.64; -2.83 to 5.03 | 9.40-9.46 | 0.68 | make oneshot |
+| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.2 / 4.0 | 20.4 / 19.5 | CI (earlier run) |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI (earlier run) |
+| flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
 
-The harvest figures above come from a CI run with a 5 us step limit, at which the macro's
-latches took wrong states at the first flip: the code ran to 63 without freezing and the
-flips gave no power over the bridge alone (doc/notes/harvest-no-calibration.rst,
-doc/notes/sim-options.rst). With a 2 us limit, which the benches now hold, the first flip
-came as designed (VBF +3.0 to -2.0 V at code 32, tt); a whole harvest run at 2 us had not
-finished when this was written.
-The runs "with figures" are those in which every one of the 64 pulses came; the others lost
-or repeated pulses (doc/notes/oneshot-lost-pulses.rst).
+The one-shot's 30-sample rows run outside CI: at ff_hot its flip-flop repeats or loses
+pulses at the bench's time steps (a 0.1 ns step limit gives clean pulses), and the charge
+tolerance that resolves it costs about 7 CPU hours for the 90 runs
+(doc/notes/oneshot-lost-pulses.rst).
 
 Flip path at tt (`make flip`, single flips at fixed widths): flip ratio 0.836 at 2.15 us,
 R(M1)+R(M2) 3.0 ohm plus 0.4 ohm of estimated wiring, 0.19 nJ from VHIGH a flip; the

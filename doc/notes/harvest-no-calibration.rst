@@ -49,6 +49,11 @@ Fix
   bench has a 30-minute limit (the committed cells did not finish in 45 minutes at any
   corner; with the mended one-shot the first 12 us of the supply ramp alone took minutes).
   A whole-macro run with chgtol 1e-16 and trtol 1, meant as the reference for what the
-  circuit does, had not reached 1 ms after 17 CPU minutes. What is next: find why the
-  start-up is slow with the mended one-shot, then a bench whose logic events are resolved
-  at a cost that fits CI.
+  circuit does, had not reached 1 ms after 17 CPU minutes. A look at the slow start-up
+  (every node saved, 0-5.5 us at tt): while VHIGH ramps through 1-2.3 V, the flip switch's
+  floating driver domain (BT, BB, INS, INR and the latch nodes N1-N4) swings by about 1 V
+  every 0.1-0.2 us with FLIP_G, SETP and RSTP at 0 V, and the step falls to 0.2-7 ns: the
+  trapezoidal ringing of doc/notes/flipsw-trap-ringing.rst, not damped enough by xmu 0.45
+  at low supply. What is next: hold the floating domain at a defined level while VHIGH is
+  low (a real power-on clamp, which the circuit needs anyway), then a bench whose logic
+  events are resolved at a cost that fits CI.

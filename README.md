@@ -61,7 +61,9 @@ outside CI: `doc/runs.rst`.
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 loads; nothing is drawn yet), from the run named beside it: "CI" is `signoff run
 signoff/kimflip.toml` as `make test` runs it; `doc/runs.rst` records the runs outside CI
-(`make X`). Rows not met, and parts not built yet, stand in `signoff/pending`.
+(`make X`). Rows not met, and parts not built yet, stand in `signoff/pending`. The last
+clean-clone run of `.ci/run` (empty HOME, 8 cores) ended `SIGNOFF OPEN` in 1827 s: the
+reference's rows met, every other row listed in `signoff/pending`.
 
 **The whole macro does not yet calibrate or harvest in simulation.** In the whole-macro
 bench the kit's logic cells (kf_ctrl, the glue, the one-shot's flip-flop) take states
@@ -78,8 +80,8 @@ sequence: no run has shown a frozen code, and the harvest rows are open
 | pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.737 (nominal); 0.670-0.699 (2 samples) | 1.000-1.043 (2 samples) | 0.502 (1 sample, fine tolerances) | make oneshot |
 | pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.103; 5.060-5.099 | 7.583-7.722 | 3.403 | make oneshot |
 | pulse_monotonic: smallest step | >= 0 ns | 4.64; -2.83 to 5.03 | 9.40-9.46 | 0.68 | make oneshot |
-| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.2 / 4.0 | 20.4 / 19.5 | CI (earlier run) |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI (earlier run) |
+| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
 | flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |

@@ -45,3 +45,12 @@ Where it stands
   need the tight charge tolerance (about 7 CPU hours), past CI's time: the bench runs
   outside CI (``make oneshot``) until the one-shot's logic is simulated in a way that the
   step control sees, or the bench is cut to the runs that fit.
+
+A related open point: the step figure
+  tt sample 2 gave step_min -2.83 ns, from the ramp's crossings of 0.25 V: -0.74 ns between
+  codes 4 and 5, where about +3.6 ns is expected. When RUN closes the group switches, the
+  charge held on the unit drains (at VDD between pulses) lifts RAMP by 0.1-0.5 V at once
+  (0.5 V at ff_hot), so a 0.25 V crossing falls inside that step and measures the switches'
+  transient rather than the DAC current. A crossing level above the jump, or drains held at
+  the ramp's level between pulses, is the next change to the bench or the cell.
+

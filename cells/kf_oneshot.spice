@@ -259,7 +259,7 @@ xnb   NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58
 * tail: 20 copies of NB (m: the tail's mismatch does not matter), about 0.4 uA while RUN:
 * OUT1 slews 1 V in about 50 ns
 xnt   TL NB TE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=20
-xne   TE EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xne   TE RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * input pair, W/L = 4/1: weak inversion at 0.2 uA each, about 40 mV of linear range
 xn1   OUT1 RAMP TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xn2   PD   LEV  TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
@@ -272,15 +272,13 @@ xpu   OUT1 RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * End of a pulse, in order: the trip TRP (OUT1 squared and inverted) sets the reset latch
 * RL = TRP or (RL and RUN) (an a21o fed back), so RSTB is held low until RUN has fallen, a
 * whole reset however slowly OUT1 crosses; then the pull-up returns OUT1 high, TRP and RL
-* fall and RSTB is released; EN = RUN or RL keeps the comparator's tail on until then.
-* (With OUT1 buffered straight onto RSTB, a slow crossing could give a runt reset that
-* half-cleared the flip-flop: doc/notes/oneshot-lost-pulses.rst.) The pull-up must follow
-* RUN, not EN: on EN the latch could wake set with the comparator's inputs both at 0 V and
-* hold the one-shot in reset for good, as a whole-macro run at tt showed.
+* fall and RSTB is released. (With OUT1 buffered straight onto RSTB, a slow crossing could
+* give a runt reset that half-cleared the flip-flop: doc/notes/oneshot-lost-pulses.rst.)
+* The pull-up must follow RUN: released by the latch instead, it let the latch wake set
+* with the comparator's inputs both at 0 V and hold the one-shot in reset for good.
 xtr   OUT1 VSS VSS VDD VDD TRP sky130_fd_sc_hd__inv_1
 xrl1  RL RUN TRP VSS VSS VDD VDD RL sky130_fd_sc_hd__a21o_1
 xrl2  RL VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
-xen   RUN RL VSS VSS VDD VDD EN sky130_fd_sc_hd__or2_1
 
 * estimated wire loads of the control nets (about 20 um of metal and the gates they reach,
 * 10 fF each; RUN and RUNB run to the seven DAC and level switches, 20 fF)
@@ -289,7 +287,6 @@ CWRUNB RUNB VSS 20f
 CWRSTB RSTB VSS 10f
 CWRL   RL   VSS 10f
 CWTRP  TRP  VSS 10f
-CWEN   EN   VSS 10f
 CWOUT1 OUT1 VSS 5f
 
 * ---- logic: the flip-flop (D tied high, clocked by TRIG), RUNB, and the FLIP driver

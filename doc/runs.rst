@@ -7,7 +7,7 @@ from the schematic (transistors with junction areas and estimated wire loads; no
 drawn yet). "Not run" says what has not been run yet.
 
 Zero-crossing comparators (``make zcd``: ``signoff sim benches/extra.toml zcd``)
--------------------------------------------------------------------------------
+--------------------------------------------------------------------------------
 
 =========== ============ ============ ============ ============ =============== ========
 corner      rise (mV)    fall (mV)    delay rise   delay fall   qualifier held  I (nA)
@@ -23,13 +23,13 @@ Plan: +2 / -15 mV, delay <= 20 us, <= 150 nA each. Untrimmed offset with mismatc
 Reference (CI bench ``ref``, ``signoff sim signoff/kimflip.toml ref``)
 ----------------------------------------------------------------------
 
-=========== ========= ============== ========== ========= ===========
-corner      temp (C)  t_start_us     loop_gain  IBOS (nA) power (uW)
-=========== ========= ============== ========== ========= ===========
-tt          0 / 70    13.7 / 12.0    0.360 / 0.372   18.4 / 25.6   0.36 / 0.50
-ss_cold     0 / 70    5.2 / 4.0      0.369 / 0.381   15.1 / 21.4   0.27 / 0.38
-ff_hot      0 / 70    20.4 / 19.5    0.350 / 0.361   23.2 / 31.9   0.50 / 0.68
-=========== ========= ============== ========== ========= ===========
+=========== ========= ============== ================ ============= ===========
+corner      temp (C)  t_start_us     loop_gain        IBOS (nA)     power (uW)
+=========== ========= ============== ================ ============= ===========
+tt          0 / 70    13.7 / 12.0    0.360 / 0.372    18.4 / 25.6   0.36 / 0.50
+ss_cold     0 / 70    5.2 / 4.0      0.369 / 0.381    15.1 / 21.4   0.27 / 0.38
+ff_hot      0 / 70    20.4 / 19.5    0.350 / 0.361    23.2 / 31.9   0.50 / 0.68
+=========== ========= ============== ================ ============= ===========
 
 Rows ref_startup (<= 500 us at 0 and 70 C) and ref_loop_gain (<= 0.9) met at every corner,
 with and without ngspice's compatibility mode (without it, a later run: t_start_us 3.84 to
@@ -37,7 +37,7 @@ with and without ngspice's compatibility mode (without it, a later run: t_start_
 kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
 
 One-shot (bench ``oneshot``, outside CI: ``make oneshot``)
----------------------------------------------------------
+----------------------------------------------------------
 
 ``signoff sim CONFIG oneshot --corner C --samples N`` (mismatch samples 1-N); "now" is the
 cell with the mended reset path (reset latch, RESET_B held until RUN falls, wire loads on
@@ -47,15 +47,16 @@ the control nets) and TRIG 50 ns high:
 run                           w0_us         w63_us        step_min_ns       pulses missing
                                                                             or repeated
 ============================= ============= ============= ================= ===============
-now, tt, nominal (no          0.737         5.103         4.64              none
+now, tt, nominal (no          0.737         5.103         4.49              none
 mismatch, benches/extra.toml)
-now, tt, samples 1-2          0.699, 0.670  5.099, 5.060  5.03, -2.83       none
-now, ss_cold, samples 1-2     1.043, 1.000  7.583, 7.722  9.46, 9.40        none
+now, tt, samples 1-2          0.683, 0.666  5.106, 5.052  4.86, -209 (*)    none
+now, ss_cold, samples 1-2     1.040, 1.014  7.584, 7.726  9.59, 9.30        none
 now, ff_hot, samples 1-2      (none)        (none)        (none)            both: FLIP fell
                                                                             with TRIG
-now, ff_hot sample 1,         0.502         3.403         0.68              none
-chgtol 1e-16, trtol 1
-(4.9 CPU minutes a run)
+ff_hot sample 1, chgtol       0.502         3.403         0.68              none
+1e-16, trtol 1 (an earlier
+form of the reset path; 4.9
+CPU minutes a run)
 before, tt, trtol 1           0.641-0.694   4.845-5.051   5.94-8.51         none (3 runs)
 before, tt, trtol 1, reltol   0.681-0.721   4.854-5.087   8.68-9.23         none (3 runs)
 2e-4, chgtol 1e-16
@@ -67,8 +68,10 @@ before, ff_hot, trtol 1       (none)        (none)        (none)            all:
 
 Rows: w0_us <= 1.2, w63_us >= 3.0, step_min_ns >= 0 (30 samples a corner). A ff_hot sample
 rerun with a 0.1 ns step limit gives one clean pulse a slot, so the ff_hot failures are the
-simulator's steps, not the circuit (doc/notes/oneshot-lost-pulses.rst). tt sample 2's
--2.83 ns step has not been looked at yet.
+simulator's steps, not the circuit (doc/notes/oneshot-lost-pulses.rst). (*) the ramp's
+0.25 V crossing came 127 ns after TRIG at code 22 and 72 ns at code 23: the crossing falls
+inside the charge step that the group switches put on RAMP, so the step figure measures
+that transient (the same note; an earlier cell version gave -2.83 ns for this sample).
 
 Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra.toml flip``)
 ---------------------------------------------------------------------------------------------
@@ -87,8 +90,8 @@ width (us)  flip ratio  current at opening RES   LX settles in
 
 RES changes sign between 2.15 and 2.25 us, as the search needs. Energy from VHIGH 0.19 nJ a
 flip (plan <= 0.5 nJ); the switches open 18 ns after the strobe (plan >= 10 ns);
-R(M1)+R(M2) = 3.02 ohm plus 0.4 ohm of estimated wiring at 40.7 mA, tt. Largest |Vgs|,
-|Vgd|, |Vgb|, |Vds| of the block's devices 5.00 V. ff_hot (an earlier version of the cell,
+R(M1)+R(M2) = 3.02 ohm plus 0.4 ohm of estimated wiring at 40.7 mA, tt. Largest ``|Vgs|``,
+``|Vgd|``, ``|Vgb|``, ``|Vds|`` of the block's devices 5.00 V. ff_hot (an earlier version of the cell,
 before the S clamp): flip ratio 0.749-0.815, opening 11.6 ns after the strobe, 3.19 ohm,
 largest gate voltage 5.499 V. ss_cold: only two widths ran (0.819, 0.846) on an earlier
 version. Not run: R(M1)+R(M2) at ss, 70 C, VHIGH 4.5 V; the residue comparator's offset

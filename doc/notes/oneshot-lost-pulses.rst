@@ -1,5 +1,5 @@
 One-shot bench: lost and repeated pulses (reset path mended; simulator part open)
-================================================================================
+=================================================================================
 
 Seen
   Schematic, oneshot bench (64 codes, one TRIG a 9.5 us slot), mismatch samples:
@@ -21,12 +21,17 @@ Cause, first part: the reset path (a real weakness, mended)
 
 Fix, first part
   kf_oneshot now ends a pulse in order: the trip sets a reset latch RL = TRP or (RL and RUN)
-  (an a21o with its output fed back), which holds RESET_B low until RUN has fallen; the
-  comparator stays on (EN = RUN or RL) while RUNB empties the ramp, and RESET_B is released
-  only once the ramp is below LEV. The control nets carry estimated wire loads (10-20 fF).
-  The bench's TRIG is 50 ns high, as in the macro, where FLIP clears ARMED at once and TRIG
-  falls a few ns after FLIP rises (a 0.5 us TRIG fell within ns of the reset at ff_hot,
-  code 0).
+  (an a21o with its output fed back), which holds RESET_B low until RUN has fallen; then
+  the pull-up on RUN returns OUT1 high and RESET_B is released. The control nets carry
+  estimated wire loads (5-20 fF). The bench's TRIG is 50 ns high, as in the macro, where FLIP
+  clears ARMED at once and TRIG falls a few ns after FLIP rises (a 0.5 us TRIG fell within ns
+  of the reset at ff_hot, code 0).
+
+  A failure on the way: one version released the pull-up from EN = RUN or RL (to keep the
+  comparator on until the ramp had emptied). In a whole-macro run from a supply ramp the
+  latch woke set with RAMP and LEV both at 0 V, the comparator could not clear it, and the
+  one-shot stayed in reset: no flip in 25 ms. The pull-up follows RUN again, so TRP and RL
+  are low whenever RUN is, whatever state the latch wakes in.
 
 Cause, second part: the simulator's time step (open)
   With the reset path mended, 2 samples a corner at trtol 1: tt 2 of 2 and ss_cold 2 of 2
@@ -48,7 +53,8 @@ Where it stands
 
 A related open point: the step figure
   tt sample 2 gave step_min -2.83 ns, from the ramp's crossings of 0.25 V: -0.74 ns between
-  codes 4 and 5, where about +3.6 ns is expected. When RUN closes the group switches, the
+  codes 4 and 5, where about +3.6 ns is expected; with the final cell the same sample gave
+  -209 ns (the crossing 127 ns after TRIG at code 22, 72 ns at code 23). When RUN closes the group switches, the
   charge held on the unit drains (at VDD between pulses) lifts RAMP by 0.1-0.5 V at once
   (0.5 V at ff_hot), so a 0.25 V crossing falls inside that step and measures the switches'
   transient rather than the DAC current. A crossing level above the jump, or drains held at

@@ -77,9 +77,9 @@ sequence: no run has shown a frozen code, and the harvest rows are open
 | harvest_gain: over flipping disabled | >= 2.2 | no figure | | | CI |
 | supply_power: VHIGH and VDD after the freeze | <= 6 uW | no figure (the code never froze) | | | CI |
 | rating_gate, rating_drain: largest Vgs, Vgd, Vgb; Vds | <= 5.5 V; <= 10.5 V | no figure (the same runs) | | | signoff sim, all corners |
-| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.737 (nominal); 0.670-0.699 (2 samples) | 1.000-1.043 (2 samples) | 0.502 (1 sample, fine tolerances) | make oneshot |
-| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.103; 5.060-5.099 | 7.583-7.722 | 3.403 | make oneshot |
-| pulse_monotonic: smallest step | >= 0 ns | 4.64; -2.83 to 5.03 | 9.40-9.46 | 0.68 | make oneshot |
+| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.737 (nominal); 0.666-0.683 (2 samples) | 1.014-1.040 (2 samples) | 0.502 (1 sample, fine tolerances, an earlier form of the reset path) | make oneshot |
+| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.103; 5.052-5.106 | 7.584-7.726 | 3.403 | make oneshot |
+| pulse_monotonic: smallest step | >= 0 ns | 4.49; -209 and 4.86 (the -209 is the 0.25 V crossing's flaw, doc/notes/oneshot-lost-pulses.rst) | 9.30-9.59 | 0.68 | make oneshot |
 | ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI |
 | ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
 | flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |

@@ -71,7 +71,7 @@ yet.
        voltage. Only code 32 has run so far (doc/runs.rst).
    * - R4
      - VHIGH 5.5 V: the residue comparator's PMOS pair with its n-well on VHIGH sees
-       |Vgb| up to 6.2 V with LX and VHAR_N at -0.8 V; an early opening pulls VTOP to
+       ``|Vgb|`` up to 6.2 V with LX and VHAR_N at -0.8 V; an early opening pulls VTOP to
        -0.7 V while S_OUT's gate is at VHIGH (Vgs 6.2 V).
      - damages a device; fails rating_gate
      - Residue input pair in its own n-well tied to its common source; S_OUT's gate swings

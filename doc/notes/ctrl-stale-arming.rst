@@ -1,5 +1,5 @@
 Calibration logic: a flip re-armed by samples taken before it
-============================================================
+=============================================================
 
 Seen
   RTL of ``kf_ctrl`` in Icarus (``tests/ctrl/tb_kf_ctrl.sv``), with ARMED built as first

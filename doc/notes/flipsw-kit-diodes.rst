@@ -1,5 +1,5 @@
 flipsw: the kit's diode cells and the resistive gate tie stall the transient
-===========================================================================
+============================================================================
 
 What was seen
 -------------

@@ -1,5 +1,5 @@
 flipsw: the bootstrap island overstressed the driver at a late opening
-=====================================================================
+======================================================================
 
 What was seen
 -------------

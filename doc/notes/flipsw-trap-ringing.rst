@@ -1,5 +1,5 @@
 flipsw: numerical ringing of LX and VHAR_N at VRECT
-==================================================
+===================================================
 
 What was seen
 -------------

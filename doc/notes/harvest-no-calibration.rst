@@ -1,5 +1,5 @@
 Whole macro: the logic's states depend on the time steps; no calibrated harvest yet (open)
-=========================================================================================
+==========================================================================================
 
 Seen
   Schematic, the harvest bench at tt unless said, all with a 2 us step limit:

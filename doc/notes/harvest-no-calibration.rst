@@ -46,8 +46,9 @@ Fix
   Open. The whole-macro benches keep the 2 us limit; kf_ctrl now carries estimated wire loads
   (scripts/v2spice.py --wire-ff, set in the Makefile) and the one-shot's reset path was mended
   (doc/notes/oneshot-lost-pulses.rst). The harvest rows stand in signoff/pending, and the
-  bench has a 30-minute limit (the committed cells did not finish in 45 minutes at any
-  corner; with the mended one-shot the first 12 us of the supply ramp alone took minutes).
+  bench has a 30-minute limit (the cells of that day did not finish in 45 minutes at any
+  corner; with an EN-gated form of the one-shot the first 12 us of the supply ramp alone
+  took minutes).
   A whole-macro run with chgtol 1e-16 and trtol 1, meant as the reference for what the
   circuit does, had not reached 1 ms after 17 CPU minutes. A look at the slow start-up
   (every node saved, 0-5.5 us at tt): while VHIGH ramps through 1-2.3 V, the flip switch's

@@ -1,5 +1,6 @@
 # kimflip build. `make` builds everything the benches simulate, from source.
 SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
 export TMPDIR := /tmp
 
 CONFIG := signoff/kimflip.toml
@@ -9,26 +10,40 @@ all: ctrl ratings
 
 # ---- logic begin
 # kf_ctrl, rebuilt from rtl/kf_ctrl.sv on every build: yosys maps it to sky130_fd_sc_hd at
-# the typical Liberty corner (build/rtl/kf_ctrl.v), scripts/v2spice.py writes the SPICE
-# subcircuit of kit cells that the transistor benches include (build/rtl/kf_ctrl.spice).
+# the typical Liberty corner (build/rtl/kf_ctrl.v), with one buffer on every port bit.
+# The whole-macro benches co-simulate it: Icarus runs that gate-level netlist with the kit's
+# cell models inside ngspice (d_cosim), wrapped by benches/cosim/kf_ctrl_cosim.v, which
+# prints the run's progress (build/rtl/kf_ctrl_cosim.vvp); its port buffers stand in the
+# benches as transistors (benches/cosim/kf_ctrl_cosim.spice).
 CTRL_V     := build/rtl/kf_ctrl.v
-CTRL_SPICE := build/rtl/kf_ctrl.spice
+CTRL_VVP   := build/rtl/kf_ctrl_cosim.vvp
+HD_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+# kf_ctrl's own supply power once frozen, from the typical Liberty (its share of the harvest
+# bench's p_supply_uw: the co-simulated logic draws no current in ngspice)
+CTRL_POWER := build/rtl/kf_ctrl_power.inc
+TT_LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: ctrl ctrl-force test-ctrl
-ctrl: $(CTRL_SPICE)
+ctrl: $(CTRL_VVP) $(CTRL_POWER)
 
 $(CTRL_V): rtl/kf_ctrl.sv scripts/yosys_ctrl.tcl ctrl-force
 	@mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/kf_ctrl.yosys.log -c scripts/yosys_ctrl.tcl
 	@sed -n 's/^ *\([0-9][0-9]*\) .* cells$$/kf_ctrl: \1 cells/p' build/rtl/kf_ctrl.stat
 
-# estimated wire loads on the logic's nets: 5 fF (about 30 um of route) plus 1.5 fF a load
-$(CTRL_SPICE): $(CTRL_V) scripts/v2spice.py
-	python3 scripts/v2spice.py $(CTRL_V) -o $@ --wire-ff 5 1.5
+$(CTRL_VVP): $(CTRL_V) benches/cosim/kf_ctrl_cosim.v
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s kf_ctrl_cosim -o $@ \
+	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v $(CTRL_V) \
+	  benches/cosim/kf_ctrl_cosim.v
 
-# the Icarus unit test of kf_ctrl (RTL and gate level) and the converter's tests
+$(CTRL_POWER): $(CTRL_V) scripts/ctrl_power.py
+	python3 scripts/ctrl_power.py $(CTRL_V) $(TT_LIBERTY) -o $@
+
+# the Icarus unit test of kf_ctrl (RTL and gate level), the co-simulation's known answer
+# and the Liberty count
 test-ctrl: ctrl
-	python3 -m pytest -q -p no:cacheprovider tests/test_ctrl.py tests/test_v2spice.py
+	python3 -m pytest -q -p no:cacheprovider tests/test_ctrl.py tests/test_cosim.py \
+	  tests/test_ctrl_power.py
 # ---- logic end
 
 # ---- device ratings: the control lines that measure every g5v0d10v5 device of a bench

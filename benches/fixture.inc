@@ -7,7 +7,10 @@
 *   rst_at  RST_N's rise (s)                  clk_at  the clock's first rising edge (s)
 *   en_off  FLIP_EN's fall (s; past the end = never)
 .include top/kimflip.spice
-.include build/rtl/kf_ctrl.spice
+* kf_ctrl co-simulated (benches/cosim/kf_ctrl_cosim.spice): its gate-level netlist runs in
+* Icarus (build/rtl/kf_ctrl_cosim.vvp, made by `make`), its edge cells are transistors
+.include benches/cosim/kf_ctrl_cosim.spice
+.model kf_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kf_ctrl_cosim.vvp"]
 
 XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip
 

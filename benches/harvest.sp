@@ -1,7 +1,8 @@
-* harvest: the whole kimflip macro on transistors, calibrating, harvesting, then with flipping disabled
+* harvest: the whole kimflip macro calibrating, harvesting, then with flipping disabled
 * kimflip specification, sections 2 and 5 (rows 1, 2, 6), section 6 (ratings); kimflip
-* architecture, section 6. Every block is transistors; kf_ctrl is the synthesised netlist of
-* sky130_fd_sc_hd cells (build/rtl/kf_ctrl.spice, made by `make`).
+* architecture, section 6. Every analog block, the glue and every kit cell inside a block are
+* transistors; kf_ctrl is co-simulated (its gate-level netlist in Icarus, its edge cells
+* transistors: benches/cosim/kf_ctrl_cosim.spice).
 *
 * Timeline: supplies ramp in 10 us, RST_N rises at 50 us; the reference starts and READY
 * rises; each half period of the 200 Hz tone gives one flip, the first six calibrate the
@@ -10,15 +11,29 @@
 * (17.5 ms), with the next one (20 ms). FLIP_EN falls at 20.2 ms; measured without flipping:
 * 22.6 to 25.1 ms, the half period after the first zero crossing without a flip. The bridge
 * and the flip path are symmetric and the bridge clamps VBF every half period, so a half
-* period is the steady state (the whole-macro run costs about 2 CPU minutes a simulated ms).
-.param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=20.2m
+* period is the steady state.
+*
+* Figures: p_flip_uw, p_noflip_uw, gain, p_supply_uw (VHIGH and VDD after the freeze,
+* with kf_ctrl's own logic from the Liberty, see below), code (the frozen
+* DELAY), cal_flips (FLIP pulses from READY's rise to CAL_DONE's), ratio_frozen (|VBF| after
+* over |VBF| before the first flip after CAL_DONE), t_ready_us, time_points (accepted time
+* points of the whole run), v_gate_max and v_drain_max (scripts/ratings.py). The logic
+* prints each code it takes and a progress line every simulated millisecond ("ctrl: ...").
+* tmax is the step limit (2 us; `--at tmax=0.2u` for the check at a ten times smaller one).
+.param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=20.2m tmax=2u
+.csparam tmax={tmax}
 .include benches/fixture.inc
+.include build/rtl/kf_ctrl_power.inc
+.csparam p_ctrl_uw={p_ctrl_uw}
 
 .control
 save v(vdd) v(vhar_p) v(vhar_n) v(vrect) i(vs) i(vh) i(vd) v(cald) v(vhs) v(vds)
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xk.flip) v(xk.ready)
 .include build/ratings/harvest_save.inc
-tran 1u 25.1m 0 2u
+tran 1u 25.1m 0 $&tmax
+let time_points = length(time)
+print time_points
+let vh = v(vdd)[length(time) - 1]/2
 * harvested power: what the macro delivers into the 3.0 V node, i.e. into the sink
 let p_sink = v(vrect)*i(vs)
 meas tran pf avg p_sink from=17.6m to=20.1m
@@ -26,28 +41,65 @@ meas tran pn avg p_sink from=22.6m to=25.1m
 let p_flip_uw = pf*1e6
 let p_noflip_uw = pn*1e6
 let gain = pf/pn
-* power from VHIGH and VDD after the code froze
+* power from VHIGH and VDD after the code froze: the macro's transistors (kf_ctrl's edge
+* cells among them), plus kf_ctrl's own logic, which the co-simulation runs without a
+* supply current: p_ctrl_uw, its leakage and clock power from the kit's typical Liberty
+* (build/rtl/kf_ctrl_power.inc, made by scripts/ctrl_power.py)
 let p_sup = -(v(vhs)*i(vh) + v(vds)*i(vd))
 meas tran ps avg p_sup from=17.6m to=20.1m
-let p_supply_uw = ps*1e6
-meas tran d0 find v(d0) at=20.1m
-meas tran d1 find v(d1) at=20.1m
-meas tran d2 find v(d2) at=20.1m
-meas tran d3 find v(d3) at=20.1m
-meas tran d4 find v(d4) at=20.1m
-meas tran d5 find v(d5) at=20.1m
-meas tran cd find v(cald) at=17m
-let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
-let cal_done_at_17ms = cd gt 0.9
-meas tran t_ready when v(xk.ready)={vdd/2} rise=1 td=1u
+let p_supply_macro_uw = ps*1e6
+let p_supply_uw = p_supply_macro_uw + p_ctrl_uw
+* the frozen code, read from the DELAY pins
+let bits = vector(6)
+let bits[0] = v(d0)[length(time) - 1] gt vh
+let bits[1] = v(d1)[length(time) - 1] gt vh
+let bits[2] = v(d2)[length(time) - 1] gt vh
+let bits[3] = v(d3)[length(time) - 1] gt vh
+let bits[4] = v(d4)[length(time) - 1] gt vh
+let bits[5] = v(d5)[length(time) - 1] gt vh
+let code = bits[0] + 2*bits[1] + 4*bits[2] + 8*bits[3] + 16*bits[4] + 32*bits[5]
+* READY's and CAL_DONE's rise; a run where either never rises prints no figure that needs it
+let rdy = v(xk.ready) gt vh
+let cdn = v(cald) gt vh
+let t_ready = 0
+let t_cal = 0
+if vecmax(rdy) gt 0
+  meas tran t_ready when v(xk.ready)=$&vh rise=1
+end
+if vecmax(cdn) gt 0
+  meas tran t_cal when v(cald)=$&vh rise=1
+end
 let t_ready_us = t_ready*1e6
-print code cal_done_at_17ms t_ready_us p_noflip_uw
-* the figures with flipping count only with the frozen code: none if the search had not
-* finished when the measurement began
-if cal_done_at_17ms
-  print p_flip_uw gain p_supply_uw
+let t_cal_ms = t_cal*1e3
+print code t_ready_us t_cal_ms p_noflip_uw
+* FLIP pulses counted on the FLIP node: rising edges between two accepted time points
+let fl = v(xk.flip) gt vh
+let n = length(time)
+let fa = fl[0,n-2]
+let fb = fl[1,n-1]
+let tb = time[1,n-1]
+let rises = fb*(1 - fa)
+let flips_total = mean(rises)*(n - 1)
+print flips_total
+if (t_ready gt 0) and (t_cal gt 0)
+  let win = (tb gt t_ready)*(tb lt t_cal)
+  let cal_flips = mean(rises*win)*(n - 1)
+  print cal_flips
+  * the first flip after the freeze: |VBF| as FLIP rises and 1 us after it falls
+  let vbf = v(vhar_p) - v(vhar_n)
+  let tf0 = 0
+  let tf1 = 0
+  meas tran tf0 when v(xk.flip)=$&vh rise=1 from=$&t_cal
+  meas tran tf1 when v(xk.flip)=$&vh fall=1 from=$&tf0
+  let tb1 = tf1 + 1u
+  meas tran vbf0 find vbf at=$&tf0
+  meas tran vbf1 find vbf at=$&tb1
+  let ratio_frozen = abs(vbf1)/abs(vbf0)
+  let w_frozen_us = (tf1 - tf0)*1e6
+  print ratio_frozen w_frozen_us
+  print p_flip_uw gain p_supply_macro_uw p_ctrl_uw p_supply_uw
 else
-  echo "harvest: the code was not frozen at 17 ms; no figure with flipping"
+  echo "harvest: READY or CAL_DONE never rose: no figure with flipping"
 end
 .include build/ratings/harvest_meas.inc
 .endc

@@ -23,6 +23,11 @@ synth -top kf_ctrl -flatten
 dfflibmap -liberty $lib {*}$dont_use
 abc -liberty $lib {*}$dont_use
 opt_clean
+# one buffer on every port bit: each input net loads exactly one kit cell, and each output
+# leaves through one, so the whole-macro benches can load the co-simulated logic's inputs
+# and drive its outputs with transistor copies of the very cells that stand at its edge
+iopadmap -bits -inpad sky130_fd_sc_hd__buf_1 X:A -outpad sky130_fd_sc_hd__buf_1 A:X
+opt_clean
 # constants from tie cells, one a module
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 # a port driven straight from another port gets a buffer (no aliased SPICE nodes)

@@ -1,6 +1,7 @@
 * kimflip: the whole macro. It only wires the leaf blocks (cells/), three glue cells of
-* sky130_fd_sc_hd and the synthesised calibration logic kf_ctrl (build/rtl/kf_ctrl.spice,
-* made by `make` from rtl/kf_ctrl.sv). kimflip architecture, sections 2 and 3.
+* sky130_fd_sc_hd and the calibration logic kf_ctrl (rtl/kf_ctrl.sv, synthesised by `make`
+* to build/rtl/kf_ctrl.v; the whole-macro benches co-simulate it through
+* benches/cosim/kf_ctrl_cosim.spice). kimflip architecture, sections 2 and 3.
 *
 * Pins: piezo terminals VHAR_P, VHAR_N (VBF = VHAR_P - VHAR_N); LX, the inductor's far end
 * (the inductor runs from VHAR_P to LX off the core); VRECT, the rectifier output; VHIGH,

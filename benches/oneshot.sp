@@ -7,15 +7,20 @@
 * input (standing for the logic), 10 fF for the residue comparator's strobe input and 20 fF
 * estimated wire load. D5..D0 count 0..63, one code a slot of 9.5 us, each bit from a bench
 * source through 1 kohm with 10 ns edges; TRIG rises 1 us into each slot (1 kohm, 10 ns
-* edges, 0.5 us high).
+* edges, 50 ns high).
 * Figures: w0_us, w32_us, w63_us (FLIP's width at VDD/2 at codes 0, 32, 63), step_min_ns
 * (the smallest increase of the width from one code to the next over the 63 steps),
 * step_max_ns, bad_pulses (pulses missing or out of their slot; any voids the widths), and
 * p_avg_uw (kf_oneshot's average supply power at 400 pulses a second at code 63, from its
-* idle current and the charge of one pulse).
+* idle current and the charge of one pulse), time_points (accepted time points of the
+* run), pts_pulse (time points a pulse: the run's over its 64 pulses), tmax_ns (the step
+* limit); and FLIP's width at each code, one line a code, to compare runs.
+* Deck parameter tmax: the step limit (`--at tmax=50n,5n` shows the widths at the bench's
+* limit and at one ten times smaller).
 
 .param t0 = 5u
 .param ts = 9.5u
+.param tmax = 50n
 vhs  vhs 0 {vhigh}
 rhs  vhs vhigh 10
 vds  vds 0 {vdd}
@@ -58,16 +63,16 @@ cwl  flip 0 20f
 * the reference's running state (not its zero-current one nor the kit resistor's false one)
 .nodeset v(xref.G)=0.66 v(xref.PG)={vhigh-1.1} v(xref.S)=0.06 v(xref.X)={vhigh} v(ibos)=0.7
 
-* Time steps: with ngspice's default tolerances the TRIG edge is crossed in one or two steps
-* and in some mismatch samples the one-shot's flip-flop took no state (5 of 9 samples lost
-* pulses). trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast)
-* resolves it: no lost pulse in 3 samples at tt, at 1.3 CPU minutes a run (reltol 2e-4
-* and chgtol 1e-16 as well did the same at 5.7 minutes).
+* Time steps: trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast)
+* follows the comparator's slewing output through each trip: with it the widths at the 50 ns
+* step limit and at 5 ns agree within 3.2 ns at tt and ff_hot; without it, within 8.5 ns (tt,
+* codes 0-5). The one-shot's state latches no longer depend on it: their nodes swing in about
+* 10 ns and change only as their inputs drive them (doc/notes/oneshot-state-latch.rst).
 * The code-to-code steps (11 ns and more) are read from the ramp, a smooth node whose
 * crossings ngspice interpolates within a step: the time from TRIG to the ramp's crossing
 * of 0.25 V (below the compare level at every corner) is C*0.25 V/I(code) plus the same delay
 * at every code, so its steps, scaled by W(63)/t(63), are the width's steps without the
-* comparator's and the flip-flop's delays, which do not change with the code
+* comparator's and the latch's delays, which do not change with the code
 * (doc/notes/oneshot-time-step.rst).
 .option trtol=1
 
@@ -75,11 +80,15 @@ cwl  flip 0 20f
 .csparam vddc = {vdd}
 .csparam t0c = {t0}
 .csparam tsc = {ts}
+.csparam tmax = {tmax}
 
 .control
 set num_threads=1
 save v(flip) i(vdo) v(xdut.ramp)
-tran 50n 614u 3u 50n
+tran 50n 614u 3u $&tmax
+let npts = length(time)
+echo "time_points = $&npts"
+rusage trantime
 let vth = vddc/2
 let w = vector(64)
 let tstart = vector(64)
@@ -146,6 +155,17 @@ else
   echo "w63_us = $&w63_us"
   echo "step_min_ns = $&step_min_ns"
   echo "step_max_ns = $&step_max_ns"
+end
+let pts_pulse = npts/64
+let tmax_ns = tmax*1e9
+echo "pts_pulse = $&pts_pulse"
+echo "tmax_ns = $&tmax_ns"
+* FLIP's width at each code (ns), for comparing runs
+let k = 0
+while k < 64
+  let wk = w[k]*1e9
+  echo "code $&k width_ns $&wk"
+  let k = k + 1
 end
 .endc
 .end

@@ -1,11 +1,11 @@
 * kf_oneshot: non-retriggerable relaxation one-shot with a 6-bit current DAC, on VDD.
 *
-* Principle (the kimflip architecture, section 3): at a rising edge of TRIG the flip-flop
-* sets RUN (a TRIG edge while RUN is high does nothing: non-retriggerable). RUN opens the
-* ramp reset and switches on I0 (13 units) plus the DAC (2^i units for each bit whose
-* D_i = 0: the DAC takes ~DELAY) into the MIM ramp capacitor C, and a copy of I0 (14 units)
-* into R (kf_rxhigh), the compare level LEV = 14*Iu*R. The NMOS-input comparator trips when
-* RAMP crosses LEV and resets the flip-flop, so
+* Principle (the kimflip architecture, section 3): a rising edge of TRIG sets the state
+* latch, RUN (a TRIG edge while RUN is high, or TRIG held high, does nothing:
+* non-retriggerable). RUN opens the ramp reset and switches on I0 (13 units) plus the DAC
+* (2^i units for each bit whose D_i = 0: the DAC takes ~DELAY) into the MIM ramp capacitor
+* C, and a copy of I0 (14 units) into R (kf_rxhigh), the compare level LEV = 14*Iu*R. The
+* NMOS-input comparator trips when RAMP crosses LEV and clears the latch, so
 *     W = C*LEV/((13 + n)*Iu) = R*C * 14/(13 + n),  n = 63 - DELAY
 * W(63) = R*C*14/13, about 5 us, W(0) = R*C*14/76, about 0.7 us at typical: Iu (the
 * reference current) and the reference's own R cancel. I0 is 13 units, not 15 (63*Iu =
@@ -247,8 +247,10 @@ xpl13  SLV IBOS PL13 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 p
 xpls13 PL13 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xslv  LEV RUNB SLV VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * R: w = 0.35 um, l = 365 um, about 2.7 Mohm: LEV = 14*Iu*R, about 0.8 V at 27 C, which
-* leaves the level units saturated at VDD 1.62 V with 30% more current; R*C = 4.5 us. Its
-* own capacitance to VSS (tens of fF) lets LEV settle in about 0.15 us, ahead of the ramp
+* leaves the level units saturated at VDD 1.62 V with 30% more current; R*C = 4.5 us.
+* (Measured, tt: the level units' drains, at VDD between pulses, share their charge onto
+* LEV as a pulse starts, 1.74 V; at code 63 it settles to 0.876 V within about 1 us, at
+* code 0 it is still 1.19 V 0.7 us in, near the trip: doc/notes/oneshot-state-latch.rst.)
 xrl   LEV VSS VSS kf_rxhigh w=0.35 l=365
 
 * ---- comparator: NMOS input pair (LEV about 0.8 V leaves the tail about 0.2 V at ss_cold)
@@ -266,31 +268,61 @@ xn2   PD   LEV  TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8
 * PMOS mirror load: OUT1 falls once RAMP > LEV
 xp3   PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xp4   OUT1 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* idle: OUT1 held at VDD while RUN is low (so TRP and RL are low between pulses, whatever
-* state the latch wakes in)
+* idle: OUT1 held at VDD while RUN is low (so TRP is low between pulses, whatever state the
+* latches wake in). The pull-up must follow RUN: released by a reset latch instead, it let
+* that latch wake set with the comparator's inputs both at 0 V and hold the one-shot in
+* reset for good.
 xpu   OUT1 RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* End of a pulse, in order: the trip TRP (OUT1 squared and inverted) sets the reset latch
-* RL = TRP or (RL and RUN) (an a21o fed back), so RSTB is held low until RUN has fallen, a
-* whole reset however slowly OUT1 crosses; then the pull-up returns OUT1 high, TRP and RL
-* fall and RSTB is released. (With OUT1 buffered straight onto RSTB, a slow crossing could
-* give a runt reset that half-cleared the flip-flop: doc/notes/oneshot-lost-pulses.rst.)
-* The pull-up must follow RUN: released by the latch instead, it let the latch wake set
-* with the comparator's inputs both at 0 V and hold the one-shot in reset for good.
+* the trip TRP: OUT1 squared and inverted, the state latch's reset
 xtr   OUT1 VSS VSS VDD VDD TRP sky130_fd_sc_hd__inv_1
-xrl1  RL RUN TRP VSS VSS VDD VDD RL sky130_fd_sc_hd__a21o_1
-xrl2  RL VSS VSS VDD VDD RSTB sky130_fd_sc_hd__inv_1
+
+* ---- state: two set-reset latches of static kit gates, each state node on a MIM capacitor
+* (doc/notes/oneshot-state-latch.rst); no flip-flop, no gate fed back on itself.
+* Run latch (QB, RQ), set by S = TRIG and ARM, cleared by the trip:
+*     QB = not(TRIG and ARM or RQ) (a21oi),  RQ = not(TRP or QB) (nor2)
+* Arm latch (ARM, ARMB): cleared while RQ or TRP is high, set again only once TRIG is low
+* with RQ and TRP low, so one TRIG edge gives one pulse however long TRIG stays high
+* (non-retriggerable), and no set can meet a reset still in progress:
+*     ARM = not(TRIG and ARMB or RQ or TRP) (a211oi),  ARMB = not ARM
+* RUN = not(QB and not RQ) (nand2b): it falls only once both latch nodes have flipped (QB
+* high, RQ low: the latch holds its reset by itself), and only then do the comparator's
+* tail, the ramp and the level stop, OUT1 return high and TRP fall. So a trip, however
+* slowly OUT1 crosses, stays applied until the whole reset has taken place, with no
+* separate reset latch. ARM is cleared from RQ, so S stays until the set holds.
+* Order of a pulse: TRIG rises with ARM high, QB falls (RUN rises), RQ rises (the set
+* holds), ARM falls (S is gone). Order of its end: TRP rises, RQ falls, QB rises (the reset
+* holds), RUN falls, TRP falls, ARM rises if TRIG is low.
+* QB and RQ: MIM 22 x 22 um, about 1 pF each. A kit gate's output (100-200 uA) swings it in
+* about 10 ns, longer than the steps the simulator takes through a trip, so the latch flips
+* only as its inputs drive it, never within one step (with 0.1 pF the latch changed state
+* within single steps and the widths moved with the step limit by up to 50 ns). The
+* slower reset adds to the comparator's fixed delay: W(0) +22 ns at tt, +61 ns at ss_cold
+* against the flip-flop (0.5 pF would give back about 8 ns at tt).
+* ARM and ARMB: MIM 7 x 7 um, about 0.1 pF each (0.18 pC at 1.8 V, well above the
+* simulator's 0.01 pC charge tolerance); a brief false S could move QB by only a few tenths
+* of a volt against its 1 pF.
+* Power-up: the capacitors hold RQ and ARM at VSS and QB and ARMB at VDD as VDD rises, so
+* the latches wake cleared (RUN low, no pulse); each latch's own gates then agree with that
+* state (RQ low keeps QB high, QB high keeps RQ low), and a TRIG already high at power-up
+* is no edge (ARM wakes low).
+xqb   TRIG ARM RQ VSS VSS VDD VDD QB sky130_fd_sc_hd__a21oi_1
+xrq   TRP QB VSS VSS VDD VDD RQ sky130_fd_sc_hd__nor2_1
+xar   TRIG ARMB RQ TRP VSS VSS VDD VDD ARM sky130_fd_sc_hd__a211oi_1
+xab   ARM VSS VSS VDD VDD ARMB sky130_fd_sc_hd__inv_1
+xcqb  QB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcrq  RQ VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcar  ARM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcab  ARMB VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * estimated wire loads of the control nets (about 20 um of metal and the gates they reach,
 * 10 fF each; RUN and RUNB run to the seven DAC and level switches, 20 fF)
 CWRUN  RUN  VSS 20f
 CWRUNB RUNB VSS 20f
-CWRSTB RSTB VSS 10f
-CWRL   RL   VSS 10f
 CWTRP  TRP  VSS 10f
 CWOUT1 OUT1 VSS 5f
 
-* ---- logic: the flip-flop (D tied high, clocked by TRIG), RUNB, and the FLIP driver
-xff   TRIG VDD RSTB VSS VSS VDD VDD RUN sky130_fd_sc_hd__dfrtp_1
+* ---- RUN, RUNB and the FLIP driver
+xrun  RQ QB VSS VSS VDD VDD RUN sky130_fd_sc_hd__nand2b_1
 xinv  RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
 xbf   RUN VSS VSS VDD VDD FLIP sky130_fd_sc_hd__buf_2
 .ends kf_oneshot

@@ -1,5 +1,5 @@
-One-shot bench: lost and repeated pulses (reset path mended; simulator part open)
-=================================================================================
+One-shot bench: lost and repeated pulses (reset path mended; state element replaced)
+====================================================================================
 
 Seen
   Schematic, oneshot bench (64 codes, one TRIG a 9.5 us slot), mismatch samples:
@@ -33,7 +33,7 @@ Fix, first part
   one-shot stayed in reset: no flip in 25 ms. The pull-up follows RUN again, so TRP and RL
   are low whenever RUN is, whatever state the latch wakes in.
 
-Cause, second part: the simulator's time step (open)
+Cause, second part: the flip-flop changed state within single time steps
   With the reset path mended, 2 samples a corner at trtol 1: tt 2 of 2 and ss_cold 2 of 2
   gave all 64 pulses; ff_hot 0 of 2 (FLIP fell with TRIG's falling edge, 61 ns wide, in
   every slot of one sample). The same ff_hot sample run with a 0.1 ns step limit gives one
@@ -45,11 +45,19 @@ Cause, second part: the simulator's time step (open)
   pulses (w0 0.50 us, w63 3.40 us, smallest step 0.68 ns) at 4.9 CPU minutes a run. Gear
   integration, no device bypass, no xmu and chgtol 1e-15 did not help.
 
+Fix, second part
+  The flip-flop is replaced by two set-reset latches of kit gates whose state nodes sit on
+  MIM capacitors (1 pF on the run latch), with no gate fed back on itself
+  (oneshot-state-latch.rst). With the bench's own tolerances (trtol 1, default charge
+  tolerance) and its 50 ns step limit, nominal runs gave one pulse a slot at tt, ff_hot and
+  ss_cold (bad_pulses 0), and the 64 widths at the 50 ns and 5 ns step limits agree within
+  3.2 ns (tt) and 2.7 ns (ff_hot).
+
 Where it stands
-  The rows pulse_min, pulse_max and pulse_monotonic stand in signoff/pending. Their 90 runs
-  need the tight charge tolerance (about 7 CPU hours), past CI's time: the bench runs
-  outside CI (``make oneshot``) until the one-shot's logic is simulated in a way that the
-  step control sees, or the bench is cut to the runs that fit.
+  The rows pulse_min, pulse_max and pulse_monotonic stand in signoff/pending, with the
+  bench outside CI (``make oneshot``): the mismatch samples have not been rerun with the
+  latch, and at about 400 time points a pulse and 90-100 CPU seconds a run (tt, ff_hot) the
+  90 runs are still past CI's time and the plan's 80 points a pulse.
 
 A related open point: the step figure
   tt sample 2 gave step_min -2.83 ns, from the ramp's crossings of 0.25 V: -0.74 ns between

@@ -15,7 +15,8 @@
 * low-side node is held only by junctions and can sit at -20 mV with nA of displacement
 * current; without the qualifier that reads as forward current, closes S_OUT and feeds VRECT
 * into CP (doc/notes/zcd-false-forward.rst). So while the other terminal is below about
-* 1.1 V the comparator is held in its reverse state (ZC high, falling threshold -15 mV).
+* 0.87 V (tt; DC sweep of one half) the comparator is held in its reverse state (ZC high,
+* falling threshold -15 mV).
 * Bias: kf_ref sinks about 20 nA from IBZ; MB takes it as a diode to VDD and mirrors it:
 * tail 50 nA (x2.5), second stage 20 nA (x1) for each comparator: about 75 nA each with the
 * output inverters idle, within 150 nA.
@@ -48,7 +49,7 @@ XMSW DA O2 HS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 * second stage: common source against a 20 nA source (1x mirror of the bias)
 XMP2 O2 BIASP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XMN2 O2 DA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* qualifier: OTHER above about 1.1 V (a skewed inverter, long channels: OTHER slews at
+* qualifier: OTHER above about 0.87 V at tt (a skewed inverter, long channels: OTHER slews at
 * 3 V/ms, so the crowbar current stays under 1 uA for about 0.2 ms a crossing); while it is
 * low, XMPF holds O2 high, i.e. the reverse state with the -15 mV threshold
 XQ1P OLB OTHER VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15

@@ -20,7 +20,7 @@ kf_flipsw     FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS                       
 kf_residue    STROBE LX VHAR_N RES VHIGH VDD VSS                                   VHIGH
 kf_ref        IBZ IBOS READY VHIGH VDD VSS                                         VHIGH
 kf_rxhigh     R0 R1 SUB (params w, l)                                              device wrapper
-kf_ctrl       synthesised from rtl/kf_ctrl.sv (ports: see the RTL)                 VDD
+kf_ctrl       synthesised from rtl/kf_ctrl.sv, co-simulated in the macro's benches VDD
 ============= ==================================================================== =========================
 
 Signals
@@ -35,7 +35,8 @@ Signals
   diode-connected PMOS to VDD and mirrors it. IBZ feeds both comparators of kf_zcd, IBOS the
   one-shot. Nominal 20 nA each.
 - TRIG (VDD, into kf_oneshot): a rising edge starts a pulse unless one is running
-  (non-retriggerable).
+  (non-retriggerable); TRIG held high gives no second pulse, and a TRIG already high at
+  power-up is no edge. FLIP follows TRIG by about 10 ns at tt.
 - D0..D5 (VDD): DELAY[5:0]; the width grows with the code (the DAC takes ~DELAY).
 - FLIP (VDD, from kf_oneshot): the flip pulse. FLIP_G = FLIP and not KILL drives
   kf_flipsw; FLIP itself is the residue comparator's STROBE.

@@ -41,11 +41,13 @@ XRS STROBE LX VHAR_N RES VHIGH VDD 0 kf_residue
 VSSN VSS 0 0
 
 .ic v(VHAR_P)=3.0 v(VHAR_N)=0 v(LX)=3.0 v(LXL)=3.0 v(VRECT)=3.0
-.ic v(xfs.n2)={vhigh} v(xfs.n1)=0 v(xrs.qb)={vdd} v(res)=0
+.ic v(xrs.qb)={vdd} v(res)=0
 
-* Gear integration: with the default trapezoidal rule the LX / VHAR_N cluster rings
-* numerically (+-0.5 V a step) once it reaches VRECT and the run stalls
-.options method=gear
+* Trapezoidal integration, as every other bench (the configuration's xmu 0.45). With the
+* level-controlled driver of kf_flipsw the run passes the VRECT crossing and the opening
+* without the stall that once needed Gear (doc/notes/flipsw-trap-ringing.rst), and Gear at
+* this bench's 1 ns steps read the flip ratio 0.017 low (0.832 against 0.851 at 2.15 us;
+* Gear at a 0.1 ns limit 0.848): doc/notes/flipsw-gear-flip-ratio.rst
 .control
 set wr_singlescale
 let widths = vector(5)
@@ -148,7 +150,7 @@ while k < 5
   let gd2 = vecmax(abs(v(xfs.g) - v(xfs.vni)))
   let gd3 = vecmax(abs(v(xfs.n4) - v(xfs.g)))
   let gd4 = vecmax(abs(v(vhigh) - v(xfs.ins)))
-  let gd5 = vecmax(abs(v(vhigh) - v(xfs.inr)))
+  let gd5 = vecmax(abs(v(xfs.bt) - v(xfs.npd)))
   let gd6 = vecmax(abs(v(xfs.bbg) - v(xfs.bb)))
   let gdv = vector(6)
   let gdv[0] = gd1
@@ -169,7 +171,7 @@ while k < 5
   let dsv[1] = vecmax(abs(v(xfs.vni) - v(xfs.s)))
   let dsv[2] = vecmax(abs(v(xfs.ins) - v(xfs.ys)))
   let dsv[3] = vecmax(abs(v(xfs.bt) - v(xfs.g)))
-  let dsv[4] = vecmax(abs(v(xfs.inr) - v(xfs.yr)))
+  let dsv[4] = vecmax(abs(v(xfs.bb)))
   let ds = vecmax(dsv)
   let vgsmax = vgsmax*(vgsmax ge gs) + gs*(gs gt vgsmax)
   let vgdmax = vgdmax*(vgdmax ge gd) + gd*(gd gt vgdmax)

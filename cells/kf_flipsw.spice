@@ -10,22 +10,24 @@
 *   G    common gate. Off: tied to S by the driver's NMOS (the tie). On: driven to BT.
 *   BT   bootstrap top plate. Charged from VHIGH through a p+/n-well diode while off; its
 *        n-well holds every PMOS of the floating driver, so it is their body.
-*   BB   bootstrap bottom plate. Held at VSS while off (MBB); joined to S while on (MBS, gate
-*        G, in the S p-well), so Vgs = Vboot*C/(C+Cg) whatever S does. BB is also the ground
-*        rail of the floating driver; its NMOS sit in a second isolated p-well tied to BB.
-*   N1, N2  the floating latch (BT/BB rails); N3, N4 its buffer chain; N4 drives G's stage.
-* Control: FLIP_G (VDD) is delayed twice by inverter-and-MIM stages (D1, then D2). SETP = D1 and
-* not D2, RSTP = D2 and not D1: two pulses of about one delay stage. Each pulse sinks a current
-* from VSS through a VHIGH-gated cascode out of a PMOS current mirror on BT, which pushes
-* the latch (SETP into N1, RSTP into N2). So the floating domain takes no current except
-* during the two pulses, and nothing but capacitance links it to VSS otherwise. BB is
-* released by MBB (gate NOR(FLIP_G, D1)) before SETP and held again with RSTP.
-* Default off: with no pulse the latch keeps N2 high (G = S); CN2 (N2 to BT) and CN1 (N1 to
-* BB) make it wake up in that state as BT rises. FLIP_G low or VDD/VHIGH ramping gives no
-* SETP.
-* Opening delay: FLIP_G falls -> D1 falls (one delay stage) -> RSTP -> latch -> G: 10-25 ns
-* after FLIP_G falls (flip bench, t_open_ns), so the residue comparator, strobed by the same
-* falling edge, decides while the switches still conduct.
+*   BB   bootstrap bottom plate. Held at VSS while off (MBB, and MBH whatever VDD does);
+*        joined to S while on (MBS, gate G, in the S p-well), so Vgs = Vboot*C/(C+Cg) whatever
+*        S does. BB is also the ground rail of the floating driver; its NMOS sit in a second
+*        isolated p-well tied to BB.
+*   N1   the driver's command node (BT/BB rails); N2, N3, N4 its inverter chain; N4 drives
+*        G's stage: N1 high = switches on.
+* Control by level, not by pulses: D1 (FLIP_G with its falling edge delayed by one
+* inverter-and-MIM stage) sinks a few uA from VSS through a VHIGH-gated cascode out of a PMOS
+* mirror on BT, whose 4x output lifts N1 against a pull-down to BB (two long NMOS, gate BT).
+* N1 is high exactly while D1 is, and low whenever no current comes: the off state is the
+* only state of the floating domain without a command, at the operating point, while VHIGH
+* or VDD ramp and between flips (no latch, nothing to set or miss). The domain takes current
+* only while D1 is high (about 10 uA for the flip's 2 us, from C_BOOT: 0.3 V of droop).
+* BB is released by MBB (gate NOR(FLIP_G, D1)) as FLIP_G rises, a few ns before D1 rises,
+* and held again as D1 falls.
+* Opening delay: FLIP_G falls -> D1 falls (one delay stage) -> the mirror stops -> N1 falls
+* -> G: 10-25 ns after FLIP_G falls (flip bench, t_open_ns), so the residue comparator,
+* strobed by the same falling edge, decides while the switches still conduct.
 *
 * Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um per finger (one contacted
 * strip a side); nrd = nrs = 0.29/w.
@@ -79,24 +81,31 @@ CNWB BT VSS 0.1p
 * BB to VSS while off: W/L 20/0.5 at Vgs = VDD pulls BB down in a few ns and carries the
 * recharge current (about 10 mA peak); off (gate 0) while BB follows S up to 3.7 V.
 XMBB BB BBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* BB's hold without VDD: W/L 4/20, gate VRECT, about 40 uA. MBB needs VDD's logic, so while
+* VDD is off or ramping BB (and with it BT, N1-N4 and INS through the bootstrap) would float
+* on capacitance and junctions alone, lifted by C_BOOT's charging current as VHIGH ramps
+* (80 pF at 0.5 V/us: 40 uA; with W/L 0.42/20, 4 uA, BB rose to 0.6-0.9 V and the supply ramp
+* took 3,100 time points, startup bench, tt). During a flip it takes about 40 uA from S
+* through MBS, some 80 pC of the ring's 50 nC. Gate on VRECT, not VHIGH: BB dips to -0.3 V
+* for a ns as G's charge leaves BT at the closing, and VHIGH - BB would pass 5.5 V at ff_hot
+XMBH BB VRECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * BB joined to S while on: gate G (follows S + Vboot), body S; W 40 um so that the gate
 * current of M1-M2 returns through it with under 50 mV of drop.
 XMBS BB G S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
 
 * ================= floating driver (rails BT / BB) =================
-* set and reset current mirrors, 1:1, W/L 8/0.5: about 150 uA during a pulse at tt
-XMPSD INS INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XMPSM N1 INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XMPRD INR INR BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-XMPRM N2 INR BT BT sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.036 nrs=0.036
-* latch: weak inverters (W/L 0.42/4, some 10 uA) that a mirror pulse overrides 10:1
-XLAP N2 N1 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XLAN N2 N1 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XLBP N1 N2 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XLBN N1 N2 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-* wake-up skew: N2 follows BT, N1 follows BB as the bootstrap charges (off state)
-XCN2 N2 BT sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XCN1 N1 BB sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* command mirror: diode W/L 1/0.5, output 4 x 1/0.5 (4x): the 2-7 uA of the sink (corners)
+* gives 8-28 uA into N1, at least twice what the pull-down takes; short channels keep INS's
+* load small, so the mirror stops within a few ns of its sink (W/L 2/1 devices took 14 ns)
+XMPSD INS INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMPSM N1 INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* N1's pull-down: two NMOS W/L 0.42/20 in series, gate BT, about 4 uA at BT - BB = 4.5 V
+* (tt): holds N1 at BB without a command, and takes N1 down in about 5 ns when it stops
+XPD1 N1 BT NPD BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XPD2 NPD BT BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* inverter N1 -> N2 (N2 high = off)
+XIVP N2 N1 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XIVN N2 N1 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
 * buffer chain N2 -> N3 -> N4 (taper about 6 a stage)
 XBCP N3 N2 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XBCN N3 N2 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -107,39 +116,32 @@ XBEN N4 N3 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58
 XGP G N4 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036
 XGN G N4 S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
 * (no resistive G-S tie: a 2 Mohm kf_rxhigh here stalled the transient at every opening,
-* doc/notes/flipsw-kit-diodes.rst; G is held by Cgs at S while BT-BB is still too small for
-* the latch, and by XGN once it works)
+* doc/notes/flipsw-kit-diodes.rst; G is held by Cgs at S while BT-BB is below a threshold,
+* and by XGN once the chain works)
 
-* ================= level crossing VSS -> floating (pulsed current sinks) =================
-* Switch (gate = pulse, VDD level) under a cascode whose gate is VHIGH: the cascode's drain
-* follows INS/INR up to BT (<= 9 V), its Vgd stays within 5.5 V.
-XMSS1 YS SETP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XMSS2 INS VHIGH YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XMSR1 YR RSTP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-XMSR2 INR VHIGH YR VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* ================= level crossing VSS -> floating (command current sink) =================
+* Switch (gate D1, VDD level) W/L 0.42/4: 2-7 uA over the corners, under a cascode whose
+* gate is VHIGH: the cascode's drain follows INS up to BT (<= 9 V), its Vgd stays within 5.5 V.
+XMSS1 YS D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMSS2 INS VHIGH YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* ================= pulse logic (VDD, sky130_fd_sc_hd) =================
-* two delay stages, each a g5v0d10v5 inverter (PMOS W/L 1/1, NMOS 0.42/1) into MIM and an
-* hd inverter: D1 follows FA's fall (the PMOS charging 220 fF), so that the switches open at
-* least 10 ns after FLIP_G falls at ff_hot (with 150 fF: 13.8 ns at tt but 8.9 ns at ff_hot,
-* flip bench; doc/notes/flipsw-opening-delay-ff.rst); D2 (150 fF) follows D1 and sets the
-* width of SETP and RSTP. (RC stages of kf_rxhigh here stalled the
+* ================= command logic (VDD, sky130_fd_sc_hd) =================
+* one delay stage, a g5v0d10v5 inverter (PMOS W/L 1/1, NMOS 0.42/1) into MIM and an hd
+* inverter: D1 follows FA's rise within about 10 ns and its fall one stage later (the PMOS
+* charging 120 fF), so that the switches open at least 10 ns after FLIP_G falls at ff_hot
+* and within 25 ns at tt (the level driver adds about 10 ns of its own after D1; with the
+* pulsed latch of before, 150 fF gave 13.8 ns at tt but 8.9 ns at ff_hot:
+* doc/notes/flipsw-opening-delay-ff.rst). (RC stages of kf_rxhigh here stalled the
 * transient at the fast edges of kf_oneshot's FLIP: doc/notes/flipsw-rxhigh-delay.rst.)
 XB0 FLIP_G VSS VSS VDD VDD FA sky130_fd_sc_hd__buf_1
 XD1P DA FA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XD1N DA FA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCD1 DA VSS sky130_fd_pr__cap_mim_m3_1 w=10.5 l=10.5
+XCD1 DA VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 XB1 DA VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
-XD2P DB D1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XD2N DB D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCD2 DB VSS sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-XB2 DB VSS VSS VDD VDD D2 sky130_fd_sc_hd__inv_1
-XSP D2 D1 VSS VSS VDD VDD SETP sky130_fd_sc_hd__and2b_1
-XRP D1 D2 VSS VSS VDD VDD RSTP sky130_fd_sc_hd__and2b_1
 * BB is held at VSS (MBB) except while FLIP_G or D1 is high: released as FLIP_G rises, before
-* SETP (D1 rises one delay stage later); held again as D1 falls, with RSTP, so that BB, and
-* BT with it, is on its way to VSS while S falls after the opening (with D2 here, 7 ns
-* later, BT - S reached 6.2 V at a late opening: doc/notes/flipsw-late-opening-island.rst)
+* D1 (a few ns later); held again as D1 falls, so that BB, and BT with
+* it, is on its way to VSS while S falls after the opening (one stage later, BT - S reached
+* 6.2 V at a late opening: doc/notes/flipsw-late-opening-island.rst)
 XNB FA D1 VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2_1
 
 * ================= clamps (100 mA each, guard-ringed in layout) =================

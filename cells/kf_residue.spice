@@ -82,6 +82,14 @@ XQ2 R1B RES VSS VSS VDD VDD QB sky130_fd_sc_hd__nand2_1
 * estimated wire loads of the differential nodes (equal, about 5 fF each)
 CWO1 O1 VSS 5f
 CWO2 O2 VSS 5f
+* regeneration loads, MIM 5 x 5 um (about 50 fF) on each output: with 5-15 fF the latch took
+* its state within one time step of the simulator (0.66 ns, flip bench, trapezoidal, tt,
+* width 1.95 us: O1 won against a 35 mV input that favours O2), so the decision was the
+* integrator's; with 50 fF the regeneration lasts about 1 ns and its charge (0.2 pC) is far
+* above the charge tolerance. The decision still ends within 3 ns of the strobe, well before
+* the switches open (about 19 ns at tt). doc/notes/residue-one-step-decision.rst
+XCO1 O1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCO2 O2 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 CWP1 P1 VSS 5f
 CWP2 P2 VSS 5f
 * the pair's n-well (CS) to substrate, about 300 um2, and its wiring: estimated 60 fF

@@ -1,0 +1,155 @@
+* flipev: the flip path from the zero crossing, the whole macro with a stand-in for its logic
+* kimflip architecture, sections 4 and 6 (event benches); design review of the first landing,
+* F2 and F4.
+*
+* top/kimflip.spice on transistors (bridge, zero-crossing comparators, glue, one-shot, flip
+* switches, residue comparator, reference) with the specification's harvester (60 uA, 200 Hz,
+* 10 nF, 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF)
+* and supplies through 10 ohm with 100 nF, as in benches/fixture.inc. kf_ctrl is a stand-in:
+* each output (DELAY = code, CAL_DONE low, ARMED high, KILL low) comes from a bench source
+* through a sky130_fd_sc_hd__buf_1, as the co-simulated logic drives the macro through kit
+* buffers; each input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire.
+* The run starts tlead before the piezo current's zero crossing (IP's phase), in state A:
+* VHAR_P at VRECT through P1 and S_OUT, VHAR_N at VSS through N2, from the operating point
+* with the reference running (.nodeset, as the one-shot bench) and ZC_N low (forward current).
+* Printed: ratio (|VBF| 1 us after FLIP falls over |VBF| at FLIP's rise), width_us (FLIP at
+* VDD/2), res, zc_p, zc_n, fwd (logic states 1 us after the flip), vbf_before, vbf_after,
+* t_flip_us (FLIP's rise), pts_flip (time points from 1 us before FLIP rises to 2 us after it
+* falls), pts_run (the whole run), tmax_us (the step limit).
+* Deck parameter tmax: the step limit (`--at tmax=2u,0.2u`: 2 us is the whole-macro benches').
+
+.param tmax = 2u
+.param code = 32
+.param armed = 1
+.param tlead = 60u
+.param tstop = 110u
+.param ip = 60u
+.param ftone = 200
+
+.include top/kimflip.spice
+
+* ---- stand-in for kf_ctrl: fixed outputs through kit buffers, loaded inputs
+.subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
++ CAL_DONE ARMED KILL VDD VSS
+VS0 S0 VSS {vdd*(code - 2*floor(code/2))}
+VS1 S1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
+VS2 S2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
+VS3 S3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
+VS4 S4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
+VS5 S5 VSS {vdd*(floor(code/32) - 2*floor(code/64))}
+VSC SC VSS 0
+VSA SA VSS {vdd*armed}
+VSK SK VSS 0
+XO0 S0 VSS VSS VDD VDD DELAY0 sky130_fd_sc_hd__buf_1
+XO1 S1 VSS VSS VDD VDD DELAY1 sky130_fd_sc_hd__buf_1
+XO2 S2 VSS VSS VDD VDD DELAY2 sky130_fd_sc_hd__buf_1
+XO3 S3 VSS VSS VDD VDD DELAY3 sky130_fd_sc_hd__buf_1
+XO4 S4 VSS VSS VDD VDD DELAY4 sky130_fd_sc_hd__buf_1
+XO5 S5 VSS VSS VDD VDD DELAY5 sky130_fd_sc_hd__buf_1
+XOC SC VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
+XOA SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
+XOK SK VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1
+XI1 CLK VSS VSS VDD VDD NI1 sky130_fd_sc_hd__inv_1
+XI2 RST_N VSS VSS VDD VDD NI2 sky130_fd_sc_hd__inv_1
+XI3 READY VSS VSS VDD VDD NI3 sky130_fd_sc_hd__inv_1
+XI4 ZC_P VSS VSS VDD VDD NI4 sky130_fd_sc_hd__inv_1
+XI5 ZC_N VSS VSS VDD VDD NI5 sky130_fd_sc_hd__inv_1
+XI6 FLIP VSS VSS VDD VDD NI6 sky130_fd_sc_hd__inv_1
+XI7 RES VSS VSS VDD VDD NI7 sky130_fd_sc_hd__inv_1
+CI1 CLK VSS 5f
+CI2 RST_N VSS 5f
+CI3 READY VSS 5f
+CI4 ZC_P VSS 5f
+CI5 ZC_N VSS 5f
+CI6 FLIP VSS 5f
+CI7 RES VSS 5f
+.ends kf_ctrl
+
+XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip
+
+* ---- the harvester: IP reverses tlead into the run (the end of the half period that held
+* state A), in parallel with 10 nF and 1 Mohm
+IP VHAR_N VHAR_P sin(0 {ip} {ftone} 0 0 {180 - 360*ftone*tlead})
+CP VHAR_P VHAR_N 10n
+RP VHAR_P VHAR_N 1meg
+* ---- the inductor off the core: 47 uH, 3.4 ohm, 1 pF at LX
+LF VHAR_P LXI 47u
+RLF LXI LX 3.4
+CLXB LX 0 1p
+* ---- the sink
+VS VS 0 3.0
+RS VS VRECT 10
+CD VRECT 0 100n
+* ---- supplies through source resistance, with board decoupling
+VH VHS 0 {vhigh}
+RH VHS VHIGH 10
+CH VHIGH 0 100n
+VD VDS 0 {vdd}
+RD VDS VDD 10
+CDD VDD 0 100n
+* ---- clock held low (the stand-in takes no clock), reset released, flip enabled
+VCLK CLKS 0 0
+RCLK CLKS CLK 100
+VRST RSTS 0 {vdd}
+RRST RSTS RST_N 100
+VEN ENS 0 {vdd}
+REN ENS FLIP_EN 100
+
+* the reference's running state (not its zero-current one nor the kit resistor's false one)
+.nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
+.nodeset v(xk.ibos)=0.7
+* the states the half period left: VBF at +VRECT on CP (the operating point leaves CP's charge
+* open: the bridge with S_OUT closed holds either sign), no inductor current, and VHAR_N's
+* comparator in its forward state (ZC_N low, its second stage O2 low): near the crossing
+* VHAR_N sits a few mV below VSS, inside the comparator's hysteresis (+2 / -15 mV)
+.ic v(xk.xzc.xcn.o2)=0 v(xk.xzc.xcn.o3)={vdd} v(xk.zc_n)=0 v(vhar_p)=3.0 v(vhar_n)=0 v(lx)=3.0 v(lxi)=3.0
+
+.csparam tmax = {tmax}
+.csparam tstopc = {tstop}
+.csparam vddc = {vdd}
+
+.control
+set num_threads=1
+save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.zc_p) v(xk.zc_n) v(xk.fwd)
+tran 10n $&tstopc 0 $&tmax
+let npts = length(time)
+let vbf = v(vhar_p) - v(vhar_n)
+let vh = vddc/2
+meas tran tr when v(xk.flip)=$&vh rise=1
+meas tran tf when v(xk.flip)=$&vh fall=1
+let ta = tf + 1u
+meas tran vb0 find vbf at=$&tr
+meas tran vb1 find vbf at=$&ta
+let ratio = abs(vb1)/abs(vb0)
+let width_us = (tf - tr)*1e6
+meas tran resv find v(xk.res) at=$&ta
+meas tran zcp find v(xk.zc_p) at=$&ta
+meas tran zcn find v(xk.zc_n) at=$&ta
+meas tran fwdv find v(xk.fwd) at=$&ta
+let res = resv gt vh
+let zc_p = zcp gt vh
+let zc_n = zcn gt vh
+let fwd = fwdv gt vh
+* time points of the flip: from 1 us before FLIP rises to 2 us after it falls
+let t1 = tr - 1u
+let t2 = tf + 2u
+let inwin = (time ge t1) and (time le t2)
+let pts_flip = mean(inwin)*length(inwin)
+let pts_run = npts
+let t_flip_us = tr*1e6
+let tmax_us = tmax*1e6
+echo "ratio = $&ratio"
+echo "width_us = $&width_us"
+echo "res = $&res"
+echo "zc_p = $&zc_p"
+echo "zc_n = $&zc_n"
+echo "fwd = $&fwd"
+echo "vbf_before = $&vb0"
+echo "vbf_after = $&vb1"
+echo "t_flip_us = $&t_flip_us"
+echo "pts_flip = $&pts_flip"
+echo "pts_run = $&pts_run"
+echo "time_points = $&npts"
+echo "tmax_us = $&tmax_us"
+.endc
+.end

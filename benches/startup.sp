@@ -1,0 +1,138 @@
+* startup: the supply ramp of the whole macro, with a stand-in for its logic
+* kimflip architecture, sections 4 and 6 (event benches, start-up); design review of the
+* first landing, F2 (a defined power-on state of the flip switch's floating driver).
+*
+* top/kimflip.spice on transistors with the specification's harvester (60 uA, 200 Hz, 10 nF,
+* 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF) and
+* supplies through 10 ohm with 100 nF, as in benches/fixture.inc. VHIGH and VDD ramp from 0
+* in 10 us together; the run starts from the operating point with every supply at 0. kf_ctrl
+* is a stand-in: each output (DELAY = code 32, CAL_DONE low, ARMED low as the logic is in
+* reset then, KILL low) comes from a bench source through a sky130_fd_sc_hd__buf_1; each
+* input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire.
+* Printed: vgs_sw_max (the largest G - S of the flip switches over the run: they must stay
+* off), closed (1 if G - S ever passed 1 V), off_end (1 if the floating driver ends in its off
+* state: N4 - BB above 3 V, N1 - BB below 0.5 V, G - S below 0.1 V), vboot_end (BT - BB at the
+* end), bb_end, flip_seen (1 if FLIP ever passed VDD/2), t_ready_us (READY through VDD/2),
+* ready_end, time_points, pts_ramp (time points of the first 15 us), tmax_us.
+* Deck parameter tmax: the step limit (`--at tmax=2u,0.2u`).
+
+.param tmax = 2u
+.param code = 32
+.param armed = 0
+.param tstop = 100u
+.param ip = 60u
+.param ftone = 200
+
+.include top/kimflip.spice
+
+* ---- stand-in for kf_ctrl: fixed outputs through kit buffers, loaded inputs
+.subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
++ CAL_DONE ARMED KILL VDD VSS
+VS0 S0 VSS {vdd*(code - 2*floor(code/2))}
+VS1 S1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
+VS2 S2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
+VS3 S3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
+VS4 S4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
+VS5 S5 VSS {vdd*(floor(code/32) - 2*floor(code/64))}
+VSC SC VSS 0
+VSA SA VSS {vdd*armed}
+VSK SK VSS 0
+XO0 S0 VSS VSS VDD VDD DELAY0 sky130_fd_sc_hd__buf_1
+XO1 S1 VSS VSS VDD VDD DELAY1 sky130_fd_sc_hd__buf_1
+XO2 S2 VSS VSS VDD VDD DELAY2 sky130_fd_sc_hd__buf_1
+XO3 S3 VSS VSS VDD VDD DELAY3 sky130_fd_sc_hd__buf_1
+XO4 S4 VSS VSS VDD VDD DELAY4 sky130_fd_sc_hd__buf_1
+XO5 S5 VSS VSS VDD VDD DELAY5 sky130_fd_sc_hd__buf_1
+XOC SC VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
+XOA SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
+XOK SK VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1
+XI1 CLK VSS VSS VDD VDD NI1 sky130_fd_sc_hd__inv_1
+XI2 RST_N VSS VSS VDD VDD NI2 sky130_fd_sc_hd__inv_1
+XI3 READY VSS VSS VDD VDD NI3 sky130_fd_sc_hd__inv_1
+XI4 ZC_P VSS VSS VDD VDD NI4 sky130_fd_sc_hd__inv_1
+XI5 ZC_N VSS VSS VDD VDD NI5 sky130_fd_sc_hd__inv_1
+XI6 FLIP VSS VSS VDD VDD NI6 sky130_fd_sc_hd__inv_1
+XI7 RES VSS VSS VDD VDD NI7 sky130_fd_sc_hd__inv_1
+CI1 CLK VSS 5f
+CI2 RST_N VSS 5f
+CI3 READY VSS 5f
+CI4 ZC_P VSS 5f
+CI5 ZC_N VSS 5f
+CI6 FLIP VSS 5f
+CI7 RES VSS 5f
+.ends kf_ctrl
+
+XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip
+
+* ---- the harvester: a sinusoidal current in parallel with 10 nF and 1 Mohm
+IP VHAR_N VHAR_P sin(0 {ip} {ftone})
+CP VHAR_P VHAR_N 10n
+RP VHAR_P VHAR_N 1meg
+* ---- the inductor off the core: 47 uH, 3.4 ohm, 1 pF at LX
+LF VHAR_P LXI 47u
+RLF LXI LX 3.4
+CLXB LX 0 1p
+* ---- the sink
+VS VS 0 3.0
+RS VS VRECT 10
+CD VRECT 0 100n
+* ---- supplies through source resistance, with board decoupling; 10 us ramps from 0
+VH VHS 0 pwl(0 0 1n 0 10u {vhigh})
+RH VHS VHIGH 10
+CH VHIGH 0 100n
+VD VDS 0 pwl(0 0 1n 0 10u {vdd})
+RD VDS VDD 10
+CDD VDD 0 100n
+* ---- clock held low (the stand-in takes no clock), reset low, flip enabled, each as the
+* logic's pins see them through 100 ohm
+VCLK CLKS 0 0
+RCLK CLKS CLK 100
+VRST RSTS 0 0
+RRST RSTS RST_N 100
+VEN ENS 0 pwl(0 0 1n 0 10u {vdd})
+REN ENS FLIP_EN 100
+
+.csparam tmax = {tmax}
+.csparam tstopc = {tstop}
+.csparam vddc = {vdd}
+
+.control
+set num_threads=1
+save v(xk.flip) v(xk.ready) v(xk.xfs.g) v(xk.xfs.s) v(xk.xfs.n1) v(xk.xfs.n4) v(xk.xfs.bt) v(xk.xfs.bb)
+tran 10n $&tstopc 0 $&tmax
+let npts = length(time)
+let vh = vddc/2
+let vgs = v(xk.xfs.g) - v(xk.xfs.s)
+let vgs_sw_max = vecmax(vgs)
+let closed = vgs_sw_max gt 1.0
+let n4b = v(xk.xfs.n4) - v(xk.xfs.bb)
+let n1b = v(xk.xfs.n1) - v(xk.xfs.bb)
+let vbt = v(xk.xfs.bt) - v(xk.xfs.bb)
+let n4e = n4b[npts - 1]
+let n1e = n1b[npts - 1]
+let vgse = vgs[npts - 1]
+let off_end = (n4e gt 3) and (n1e lt 0.5) and (vgse lt 0.1)
+let vboot_end = vbt[npts - 1]
+let bbv = v(xk.xfs.bb)
+let bb_end = bbv[npts - 1]
+let flip_seen = vecmax(v(xk.flip)) gt vh
+let rdy = v(xk.ready)
+let ready_end = rdy[npts - 1] gt vh
+meas tran t_ready when v(xk.ready)=$&vh rise=1
+let t_ready_us = t_ready*1e6
+let inramp = time le 15u
+let pts_ramp = mean(inramp)*length(inramp)
+let tmax_us = tmax*1e6
+echo "vgs_sw_max = $&vgs_sw_max"
+echo "closed = $&closed"
+echo "off_end = $&off_end"
+echo "vboot_end = $&vboot_end"
+echo "bb_end = $&bb_end"
+echo "flip_seen = $&flip_seen"
+echo "t_ready_us = $&t_ready_us"
+echo "ready_end = $&ready_end"
+echo "pts_ramp = $&pts_ramp"
+echo "time_points = $&npts"
+echo "tmax_us = $&tmax_us"
+.endc
+.end

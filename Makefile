@@ -31,9 +31,17 @@ $(CTRL_V): rtl/kf_ctrl.sv scripts/yosys_ctrl.tcl ctrl-force
 	TMPDIR=/tmp yosys -q -l build/rtl/kf_ctrl.yosys.log -c scripts/yosys_ctrl.tcl
 	@sed -n 's/^ *\([0-9][0-9]*\) .* cells$$/kf_ctrl: \1 cells/p' build/rtl/kf_ctrl.stat
 
+# The kit's cell models are compiled with a 10 ns time unit (their own is 1 ns / 1 ps): the
+# co-simulation tolerates a disagreement of one unit between the logic's time and the
+# analog run's after a shortened step (doc/notes/whole-macro-integration.rst). Each gate
+# then takes 10 ns. The copies are generated here from the kit's files.
 $(CTRL_VVP): $(CTRL_V) benches/cosim/kf_ctrl_cosim.v
+	sed 's|^`timescale .*|`timescale 10ns / 10ns|' $(HD_VERILOG)/primitives.v \
+	  > build/rtl/hd_primitives_10ns.v
+	sed 's|^`timescale .*|`timescale 10ns / 10ns|' $(HD_VERILOG)/sky130_fd_sc_hd.v \
+	  > build/rtl/hd_cells_10ns.v
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s kf_ctrl_cosim -o $@ \
-	  $(HD_VERILOG)/primitives.v $(HD_VERILOG)/sky130_fd_sc_hd.v $(CTRL_V) \
+	  build/rtl/hd_primitives_10ns.v build/rtl/hd_cells_10ns.v $(CTRL_V) \
 	  benches/cosim/kf_ctrl_cosim.v
 
 $(CTRL_POWER): $(CTRL_V) scripts/ctrl_power.py

@@ -11,6 +11,11 @@
 * Icarus (build/rtl/kf_ctrl_cosim.vvp, made by `make`), its edge cells are transistors
 .include benches/cosim/kf_ctrl_cosim.spice
 .model kf_ctrl_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/kf_ctrl_cosim.vvp"]
+* Gear, and trtol 7 as in every other bench: ngspice lowers trtol to 1 for decks with XSPICE
+* devices, meant for analog code models; the bridges and the co-simulated logic integrate
+* nothing, and with 1 the trapezoidal rule's alternation on stiff nodes held the step at ns
+* (doc/notes/whole-macro-integration.rst)
+.option method=gear xtrtol=7
 
 XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip
 

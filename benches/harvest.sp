@@ -24,7 +24,7 @@
 .csparam tmax={tmax}
 .include benches/fixture.inc
 .include build/rtl/kf_ctrl_power.inc
-.csparam p_ctrl_uw={p_ctrl_uw}
+.csparam p_ctrl={p_ctrl_uw}
 
 .control
 save v(vdd) v(vhar_p) v(vhar_n) v(vrect) i(vs) i(vh) i(vd) v(cald) v(vhs) v(vds)
@@ -48,6 +48,7 @@ let gain = pf/pn
 let p_sup = -(v(vhs)*i(vh) + v(vds)*i(vd))
 meas tran ps avg p_sup from=17.6m to=20.1m
 let p_supply_macro_uw = ps*1e6
+let p_ctrl_uw = p_ctrl
 let p_supply_uw = p_supply_macro_uw + p_ctrl_uw
 * the frozen code, read from the DELAY pins
 let bits = vector(6)
@@ -71,7 +72,10 @@ if vecmax(cdn) gt 0
 end
 let t_ready_us = t_ready*1e6
 let t_cal_ms = t_cal*1e3
-print code t_ready_us t_cal_ms p_noflip_uw
+print code
+print t_ready_us
+print t_cal_ms
+print p_noflip_uw
 * FLIP pulses counted on the FLIP node: rising edges between two accepted time points
 let fl = v(xk.flip) gt vh
 let n = length(time)
@@ -96,8 +100,13 @@ if (t_ready gt 0) and (t_cal gt 0)
   meas tran vbf1 find vbf at=$&tb1
   let ratio_frozen = abs(vbf1)/abs(vbf0)
   let w_frozen_us = (tf1 - tf0)*1e6
-  print ratio_frozen w_frozen_us
-  print p_flip_uw gain p_supply_macro_uw p_ctrl_uw p_supply_uw
+  print ratio_frozen
+  print w_frozen_us
+  print p_flip_uw
+  print gain
+  print p_supply_macro_uw
+  print p_ctrl_uw
+  print p_supply_uw
 else
   echo "harvest: READY or CAL_DONE never rose: no figure with flipping"
 end

@@ -101,3 +101,94 @@ yet.
      - ``make sweep`` and ``make flip`` print LX's settling time after opening
        (``lx_settle_us``); the simulator settings of doc/notes/sim-options.rst keep the
        whole-macro benches running; CI's wall time is recorded with each landing.
+
+Review of the first landing
+---------------------------
+
+The first landing built the six blocks, but no whole-macro run calibrated or harvested.
+A review measured why, at tt, on the decks that ``signoff sim`` writes; these are its
+findings, with what was done and the run that covers each. The event benches
+(``startup``, ``flipev``, ``onset`` in ``benches/extra.toml``) each start just before their
+event and take the step limit as a parameter; each was run once at its own limit and at
+one ten times smaller (``doc/runs.rst``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 12 25 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - F1
+     - kf_ctrl as its 67 kit cells of transistors: the flip-flops take states that depend on
+       the time step (their internal nodes hold charges under ngspice's tolerance), and 3 ms
+       of the harvest deck ran past 30 CPU minutes. The same flaw made flips and decisions
+       come and go with the step sequence.
+     - blocks every whole-macro row
+     - kf_ctrl co-simulated in every whole-macro bench: its gate-level netlist in Icarus
+       inside ngspice (d_cosim), one kit buffer on every port bit from synthesis, and those
+       buffers as transistors at its edge (inputs loaded by them through adc_bridge at
+       VDD/2, outputs driven by them from dac_bridge). Its own supply power counted from the
+       Liberty (doc/notes/ctrl-supply-count.rst). The transistor netlist converter retired.
+     - CI: ``tests/test_cosim.py`` (the vectors' mapping by a known answer: code 52, 11 if
+       swapped), ``tests/test_ctrl.py`` (the wrapper's ports and edge cells against the
+       netlist), ``tests/test_ctrl_power.py``; the harvest bench at every corner prints its
+       code sequence, ``cal_flips`` and ``ratio_frozen`` (project rows
+       harvest_cal_flips, harvest_frozen_ratio).
+   * - F2
+     - In the co-simulated macro a flip cost 5,300 time points, with LX, VHAR_N, S, G, the
+       clamps' body nodes and the residue comparator's nodes reversing at about every
+       step; with a 1 us step limit or xmu 0.3 the switches did not close at all: the
+       integrator, not the circuit, decided the flip switch's floating driver.
+     - CPU; results depend on the integrator
+     - Two causes. The driver's pulsed latch had no defined state (the operating point
+       left it half set): it is now driven by a level, off with no command
+       (doc/notes/flipsw-pulsed-latch.rst), and the residue comparator's outputs carry
+       matched 50 fF so that it cannot decide within one step
+       (doc/notes/residue-one-step-decision.rst). The ringing: ngspice lowers trtol to 1
+       for XSPICE decks and the trapezoidal rule leaves stiff nodes alternating; the
+       whole-macro benches integrate with Gear and keep trtol 7
+       (doc/notes/whole-macro-integration.rst). Open: the driver turns on for 0.3 us during
+       the supply ramp (doc/notes/startup-floating-driver.rst).
+     - ``make flip`` (five widths, trapezoidal: RES 1,1,1,0,0); the ``flipev`` and
+       ``startup`` event benches at 2 and 0.2 us (``doc/runs.rst``); the harvest bench
+       prints ``time_points``.
+   * - F3
+     - With the one-shot present a time point cost about nine times more (one flip: 18 CPU s
+       against 1.3 s without it).
+     - CPU of every bench with the one-shot
+     - Not yet cut: the next step sizes the one-shot for its 80-points-a-pulse budget (its
+       units stay separate devices of one size). Measured here: about 400 points a pulse
+       in the oneshot bench, 1.5 CPU minutes a run.
+     - ``make oneshot`` prints its time points and points a pulse (``doc/runs.rst``);
+       the row stays on the pending list.
+   * - F4
+     - The one-shot's master-slave flip-flop lost or repeated pulses at ff_hot unless the
+       step was 0.1 ns; in the macro its RUN rose with TRIG under 0.04 V at every time
+       point.
+     - one-shot rows unreliable; a flip without a trigger
+     - Two set-reset latches of kit gates in place of the flip-flop, set only by a TRIG
+       edge, cleared by the trip, their state nodes on MIM so that they cannot flip within
+       one step, woken cleared (doc/notes/oneshot-state-latch.rst).
+     - ``make oneshot`` at tt, ss_cold and ff_hot: every pulse clean, ff_hot's two
+       mismatch samples too; the 64 widths at 50 ns and 5 ns step limits within 3.2 ns (tt)
+       and 2.7 ns (ff_hot), against the 2 ns asked: listed as open. A power-up run at two
+       step limits: no pulse.
+   * - F5
+     - The reference bench took 28 CPU minutes at ss_cold, 0 C.
+     - CI time
+     - Not yet taken (the next step).
+     - ``ref`` in CI at every corner; the bench's minutes limit bounds it.
+   * - F6
+     - Every co-simulated 25 ms run stalled between 3.0 and 3.125 ms, where VHAR_N reaches
+       VRECT after the first flip.
+     - blocks every run past the first flip
+     - Not the onset: the step held at a few ns from a clock edge on, with trtol 1 that
+       XSPICE brings; the conduction onset itself is clean and the same at 2 and 0.2 us
+       (doc/notes/onset-clock-edge-crawl.rst). Fixed with the integration settings of F2.
+       Found on the way: after an early opening the zero-crossing comparator reads a false
+       forward current (doc/notes/zcd-overload-false-forward.rst).
+     - The ``onset`` event bench at 2 and 0.2 us, both directions; the harvest bench runs
+       past every flip and prints its time points.

@@ -7,7 +7,8 @@
 //   ctrl: progress T ms, code C, cal_done D, flips F    once every simulated millisecond
 //   ctrl: flip F ends at T us                           at each falling edge of FLIP
 //   ctrl: code C at T us, cal_done D                    whenever DELAY or CAL_DONE has changed
-`timescale 1ns / 1ps
+// The time unit is 10 ns, as the kit's cell models are compiled here (the Makefile).
+`timescale 10ns / 10ns
 module kf_ctrl_cosim (
     input  wire       clk,
     input  wire       rst_n,
@@ -32,21 +33,21 @@ module kf_ctrl_cosim (
 
   always @(negedge flip) begin
     flips = flips + 1;
-    $display("ctrl: flip %0d ends at %0.3f us", flips, $realtime / 1000.0);
+    $display("ctrl: flip %0d ends at %0.3f us", flips, $realtime / 100.0);
   end
 
   // DELAY and CAL_DONE change only at clock edges: read them 100 ns after each one
   reg [6:0] shown = 7'bx;
   always @(posedge clk) begin
-    #100;
+    #10;
     if ({cal_done, delay} !== shown) begin
       shown = {cal_done, delay};
-      $display("ctrl: code %0d at %0.3f us, cal_done %b", delay, $realtime / 1000.0, cal_done);
+      $display("ctrl: code %0d at %0.3f us, cal_done %b", delay, $realtime / 100.0, cal_done);
     end
   end
 
   always begin
-    #1000000;
+    #100000;
     ms = ms + 1;
     $display("ctrl: progress %0d ms, code %0d, cal_done %b, flips %0d", ms, delay, cal_done,
              flips);

@@ -9,7 +9,7 @@
 * source through 1 kohm with 10 ns edges; TRIG rises 1 us into each slot (1 kohm, 10 ns
 * edges, 50 ns high).
 * Figures: w0_us, w32_us, w63_us (FLIP's width at VDD/2 at codes 0, 32, 63), step_min_ns
-* (the smallest increase of the width from one code to the next over the 63 steps),
+* (the smallest increase of FLIP's width from one code to the next over the 63 steps),
 * step_max_ns, bad_pulses (pulses missing or out of their slot; any voids the widths), and
 * p_avg_uw (kf_oneshot's average supply power at 400 pulses a second at code 63, from its
 * idle current and the charge of one pulse), time_points (accepted time points of the
@@ -62,17 +62,18 @@ cwl  flip 0 20f
 
 * the reference's running state (not its zero-current one nor the kit resistor's false one)
 .nodeset v(xref.G)=0.66 v(xref.PG)={vhigh-1.1} v(xref.S)=0.06 v(xref.X)={vhigh} v(ibos)=0.7
+* the one-shot idle and armed, as its capacitors wake it from a supply ramp: its run and
+* arm nodes are held by keepers, which leave a DC operating point free to stop anywhere
+* (one run found the run node at 0.79 V, RUN half on)
+.nodeset v(xdut.q)=0 v(xdut.a)={vdd}
 
-* Time steps: trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast)
-* follows the comparator's slewing output through each trip: with it the widths at the 50 ns
-* step limit and at 5 ns agree within 3.2 ns at tt and ff_hot; without it, within 8.5 ns (tt,
-* codes 0-5). The one-shot's state latches no longer depend on it: their nodes swing in about
-* 10 ns and change only as their inputs drive them (doc/notes/oneshot-state-latch.rst).
-* The code-to-code steps (11 ns and more) are read from the ramp, a smooth node whose
-* crossings ngspice interpolates within a step: the time from TRIG to the ramp's crossing
-* of 0.25 V (below the compare level at every corner) is C*0.25 V/I(code) plus the same delay
-* at every code, so its steps, scaled by W(63)/t(63), are the width's steps without the
-* comparator's and the latch's delays, which do not change with the code
+* Time steps: trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast):
+* with it the 64 widths at the 50 ns step limit agree with those at 5 ns within 1.1 ns at tt
+* and 1.0 ns at ff_hot; without it, within 6.3 ns at tt and 7.0 ns at ff_hot (about 2 ns on
+* average), the ramp and the level then differing by about 1% between the two runs
+* (doc/notes/oneshot-step-limits.rst). The one-shot's state no longer depends on it: its
+* run and arm nodes change only as TRIG and the trip drive them. The code-to-code steps
+* are read from FLIP's widths, which no longer snap to the step grid
 * (doc/notes/oneshot-time-step.rst).
 .option trtol=1
 
@@ -84,7 +85,7 @@ cwl  flip 0 20f
 
 .control
 set num_threads=1
-save v(flip) i(vdo) v(xdut.ramp)
+save v(flip) i(vdo)
 tran 50n 614u 3u $&tmax
 let npts = length(time)
 echo "time_points = $&npts"
@@ -92,7 +93,6 @@ rusage trantime
 let vth = vddc/2
 let w = vector(64)
 let tstart = vector(64)
-let wr = vector(64)
 let nbad = 0
 * rises and falls of FLIP, one pair a slot (meas interpolates the crossing)
 let k = 0
@@ -104,12 +104,11 @@ while k < 64
   meas tran tf when v(flip)=$&vth fall=$&kk
   let tstart[k] = tr
   let w[k] = tf - tr
-  * the ramp's crossing of 0.25 V in this slot, from its TRIG edge
-  let ttr = t0c + k*tsc + 1u
-  let tc = -1
-  meas tran tc when v(xdut.ramp)=0.25 rise=1 from=$&ttr
-  let wr[k] = tc - ttr
-  if tc < 0
+  * a slot whose FLIP did not both rise and fall gives no width
+  if tr < 0
+    let nbad = nbad + 1
+  end
+  if tf < tr
     let nbad = nbad + 1
   end
   let k = k + 1
@@ -133,7 +132,7 @@ let w63_us = w[63]*1e6
 let stepv = vector(63)
 let j = 0
 while j < 63
-  let stepv[j] = (wr[j+1] - wr[j])*1e9*w[63]/wr[63]
+  let stepv[j] = (w[j+1] - w[j])*1e9
   let j = j + 1
 end
 let step_min_ns = minimum(stepv)

@@ -1,7 +1,7 @@
 * kf_oneshot: non-retriggerable relaxation one-shot with a 6-bit current DAC, on VDD.
 *
-* Principle (the kimflip architecture, section 3): a rising edge of TRIG sets the state
-* latch, RUN (a TRIG edge while RUN is high, or TRIG held high, does nothing:
+* Principle (the kimflip architecture, section 3): a rising edge of TRIG sets the run
+* node, RUN (a TRIG edge while RUN is high, or TRIG held high, does nothing:
 * non-retriggerable). RUN opens the ramp reset and switches on I0 (13 units) plus the DAC
 * (2^i units for each bit whose D_i = 0: the DAC takes ~DELAY) into the MIM ramp capacitor
 * C, and a copy of I0 (14 units) into R (kf_rxhigh), the compare level LEV = 14*Iu*R. The
@@ -258,61 +258,76 @@ xrl   LEV VSS VSS kf_rxhigh w=0.35 l=365
 xpnb  NB IBOS PN VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xpnbs PN IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xnb   NB NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* tail: 20 copies of NB (m: the tail's mismatch does not matter), about 0.4 uA while RUN:
-* OUT1 slews 1 V in about 50 ns
-xnt   TL NB TE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=20
-xne   TE RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* input pair, W/L = 4/1: weak inversion at 0.2 uA each, about 40 mV of linear range
-xn1   OUT1 RAMP TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-xn2   PD   LEV  TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
-* PMOS mirror load: OUT1 falls once RAMP > LEV
-xp3   PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xp4   OUT1 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* tail: 200 copies of NB (m: the tail's mismatch does not matter), about 4 uA while RUN:
+* OUT1 (about 10 fF) slews about 0.4 V/ns through the trip, so the trip does not depend on
+* how the simulator steps over OUT1's slow start from VDD (with 0.4 uA the widths moved by
+* 4-10 ns between step limits: doc/notes/oneshot-step-limits.rst); 4 uA for up to 5 us a
+* pulse is about 15 nW at 400 pulses a second
+xnt   TL NB TE VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 m=200
+* tail switch: W/L = 4/0.5, a few mV at 4 uA
+xne   TE RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* input pair, W/L = 20/1: weak inversion at 2 uA each (0.1 uA/um), the tail's headroom
+* as at 0.2 uA with W/L 4/1
+xn1   OUT1 RAMP TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+xn2   PD   LEV  TL VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
+* PMOS mirror load, W/L = 4/1 (Vsg under 1.2 V at 2 uA): OUT1 falls once RAMP > LEV
+xp3   PD PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xp4   OUT1 PD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 * idle: OUT1 held at VDD while RUN is low (so TRP is low between pulses, whatever state the
 * latches wake in). The pull-up must follow RUN: released by a reset latch instead, it let
 * that latch wake set with the comparator's inputs both at 0 V and hold the one-shot in
 * reset for good.
 xpu   OUT1 RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* the trip TRP: OUT1 squared and inverted, the state latch's reset
+* the trip TRP: OUT1 squared and inverted, the run node's reset
 xtr   OUT1 VSS VSS VDD VDD TRP sky130_fd_sc_hd__inv_1
 
-* ---- state: two set-reset latches of static kit gates, each state node on a MIM capacitor
-* (doc/notes/oneshot-state-latch.rst); no flip-flop, no gate fed back on itself.
-* Run latch (QB, RQ), set by S = TRIG and ARM, cleared by the trip:
-*     QB = not(TRIG and ARM or RQ) (a21oi),  RQ = not(TRP or QB) (nor2)
-* Arm latch (ARM, ARMB): cleared while RQ or TRP is high, set again only once TRIG is low
-* with RQ and TRP low, so one TRIG edge gives one pulse however long TRIG stays high
-* (non-retriggerable), and no set can meet a reset still in progress:
-*     ARM = not(TRIG and ARMB or RQ or TRP) (a211oi),  ARMB = not ARM
-* RUN = not(QB and not RQ) (nand2b): it falls only once both latch nodes have flipped (QB
-* high, RQ low: the latch holds its reset by itself), and only then do the comparator's
-* tail, the ramp and the level stop, OUT1 return high and TRP fall. So a trip, however
-* slowly OUT1 crosses, stays applied until the whole reset has taken place, with no
-* separate reset latch. ARM is cleared from RQ, so S stays until the set holds.
-* Order of a pulse: TRIG rises with ARM high, QB falls (RUN rises), RQ rises (the set
-* holds), ARM falls (S is gone). Order of its end: TRP rises, RQ falls, QB rises (the reset
-* holds), RUN falls, TRP falls, ARM rises if TRIG is low.
-* QB and RQ: MIM 22 x 22 um, about 1 pF each. A kit gate's output (100-200 uA) swings it in
-* about 10 ns, longer than the steps the simulator takes through a trip, so the latch flips
-* only as its inputs drive it, never within one step (with 0.1 pF the latch changed state
-* within single steps and the widths moved with the step limit by up to 50 ns). The
-* slower reset adds to the comparator's fixed delay: W(0) +22 ns at tt, +61 ns at ss_cold
-* against the flip-flop (0.5 pF would give back about 8 ns at tt).
-* ARM and ARMB: MIM 7 x 7 um, about 0.1 pF each (0.18 pC at 1.8 V, well above the
-* simulator's 0.01 pC charge tolerance); a brief false S could move QB by only a few tenths
-* of a volt against its 1 pF.
-* Power-up: the capacitors hold RQ and ARM at VSS and QB and ARMB at VDD as VDD rises, so
-* the latches wake cleared (RUN low, no pulse); each latch's own gates then agree with that
-* state (RQ low keeps QB high, QB high keeps RQ low), and a TRIG already high at power-up
-* is no edge (ARM wakes low).
-xqb   TRIG ARM RQ VSS VSS VDD VDD QB sky130_fd_sc_hd__a21oi_1
-xrq   TRP QB VSS VSS VDD VDD RQ sky130_fd_sc_hd__nor2_1
-xar   TRIG ARMB RQ TRP VSS VSS VDD VDD ARM sky130_fd_sc_hd__a211oi_1
-xab   ARM VSS VSS VDD VDD ARMB sky130_fd_sc_hd__inv_1
-xcqb  QB VDD sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcrq  RQ VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcar  ARM VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xcab  ARMB VDD sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* ---- state: a run node Q and an arm node A, each on a MIM capacitor, each moved only by
+* its own set and reset devices while their inputs last, and held between them by a keeper
+* of one unit current (20 nA) that the node's own inverter turns the way the node already
+* is. The keeper moves Q by 0.9 V in 45 us and A in 9 us, longer than any time step a run
+* takes, so neither node can cross over by its own feedback within a step: the state
+* changes only as TRIG or the trip drives it, and the simulator follows it over several
+* steps (a latch of two kit gates on 1 pF could flip within one step of 10 ns or more:
+* doc/notes/oneshot-step-limits.rst).
+* Set: S = TRIG and A pulls Q up; RUN's rise clears A, so one TRIG edge gives one pulse
+* however long TRIG stays high (non-retriggerable). Reset: TRP pulls Q down; RUN falls,
+* the comparator stops and OUT1 returns high, TRP falls with Q at about 0.4 V (tt), and the
+* keeper takes Q on to VSS within about 20 us.
+* A is set again only while TRIG and RUN are both low.
+* Power-up: Q and A sit on capacitors to VSS, so the one-shot wakes idle (RUN low) and
+* disarmed; A arms once TRIG and RUN are seen low, so a TRIG already high is no edge.
+xsb   TRIG A VSS VSS VDD VDD SB sky130_fd_sc_hd__nand2_1
+* set: W/L = 4/0.5, about 0.1 mA at Vsg 1.8 V: Q over the inverter's threshold in about 10 ns
+xqs   Q SB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* reset: W/L = 4/0.5, about 0.3 mA at Vgs 1.8 V: Q from VDD to under the threshold in a few ns
+xqr   Q TRP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+* Q: MIM 22 x 22 um, about 1 pF (45 us for the keeper to move it 0.9 V)
+xcq   Q VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* RUNB = not Q, RUN = not RUNB
+xqn   Q VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
+xrn   RUNB VSS VSS VDD VDD RUN sky130_fd_sc_hd__inv_1
+* keeper of Q: one unit from IBOS while Q is high, one copy of NB's 20 nA while Q is low;
+* switches W/L = 1/0.5
+xkqp  KQP IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkqp2 KQS IBOS KQP VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkqps Q RUNB KQS VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkqns Q RUNB KQN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkqn  KQN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* A: cleared while RUN is high through W/L = 1/4 (about 10 uA: A reaches the nand2's
+* threshold some 15 ns after RUN rises, so the set holds until Q is at VDD)
+xad   A RUN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* set while TRIG and RUN are both low: two PMOS W/L = 2/0.5 in series
+xaa1  A TRIG AM VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xaa2  AM RUN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* A: MIM 10 x 10 um, about 0.2 pF (9 us for the keeper to move it 0.9 V)
+xca   A VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xan   A VSS VSS VDD VDD AN sky130_fd_sc_hd__inv_1
+* keeper of A, as that of Q
+xkap  KAP IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkap2 KAS IBOS KAP VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xkaps A AN KAS VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkans A AN KAN VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xkan  KAN NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 * estimated wire loads of the control nets (about 20 um of metal and the gates they reach,
 * 10 fF each; RUN and RUNB run to the seven DAC and level switches, 20 fF)
@@ -321,8 +336,6 @@ CWRUNB RUNB VSS 20f
 CWTRP  TRP  VSS 10f
 CWOUT1 OUT1 VSS 5f
 
-* ---- RUN, RUNB and the FLIP driver
-xrun  RQ QB VSS VSS VDD VDD RUN sky130_fd_sc_hd__nand2b_1
-xinv  RUN VSS VSS VDD VDD RUNB sky130_fd_sc_hd__inv_1
+* ---- the FLIP driver
 xbf   RUN VSS VSS VDD VDD FLIP sky130_fd_sc_hd__buf_2
 .ends kf_oneshot

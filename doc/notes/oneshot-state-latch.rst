@@ -69,3 +69,7 @@ Open
   step as on RAMP, oneshot-lost-pulses.rst), and it puts W(0) well off the ratio law.
   Without trtol 1 the widths at 50 ns and 5 ns differ by up to 8.5 ns (codes 0-5): the
   comparator's output, a few fF slewed by 0.4 uA, still relies on the tight tolerance.
+
+  Replaced since: in the whole macro the simulator steps 90-190 ns through a pulse, and the
+  latch's 1 pF nodes still flipped inside one step there; the state is now two nodes held
+  by 20 nA keepers and moved only by their set and reset devices (oneshot-step-limits.rst).

@@ -6,9 +6,14 @@
 * switches, residue comparator, reference) with the specification's harvester (60 uA, 200 Hz,
 * 10 nF, 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF)
 * and supplies through 10 ohm with 100 nF, as in benches/fixture.inc. kf_ctrl is a stand-in:
-* each output (DELAY = code, CAL_DONE low, ARMED high, KILL low) comes from a bench source
+* each output (DELAY = code, CAL_DONE low, ARMED, KILL low) comes from a bench source
 * through a sky130_fd_sc_hd__buf_1, as the co-simulated logic drives the macro through kit
-* buffers; each input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire.
+* buffers; each input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire. ARMED is cleared
+* by FLIP's rise, as kf_ctrl clears it at once (no second TRIG): an XSPICE d_dff that starts
+* set, reset by FLIP through an adc_bridge at VDD/2, out through a dac_bridge (1 ns edges)
+* into a sky130_fd_sc_hd__and2_1 with the deck parameter armed, the way the co-simulated
+* logic meets the macro. (A latch of two sky130_fd_sc_hd__nor2_1 flipped by itself within one
+* 7 ns step at the 2 us step limit, both inputs low: doc/notes/ctrl-spice-timestep.rst.)
 * The run starts tlead before the piezo current's zero crossing (IP's phase), in state A:
 * VHAR_P at VRECT through P1 and S_OUT, VHAR_N at VSS through N2, from the operating point
 * with the reference running (.nodeset, as the one-shot bench) and ZC_N low (forward current).
@@ -16,13 +21,21 @@
 * VDD/2), res, zc_p, zc_n, fwd (logic states 1 us after the flip), vbf_before, vbf_after,
 * t_flip_us (FLIP's rise), pts_flip (time points from 1 us before FLIP rises to 2 us after it
 * falls), pts_run (the whole run), tmax_us (the step limit).
-* Deck parameter tmax: the step limit (`--at tmax=2u,0.2u`: 2 us is the whole-macro benches').
+* armed_after (ARMED 1 us after the flip: 0, cleared by FLIP). After the flip (from FLIP's
+* fall to the run's end, about 100 us; no forward current can flow in it, VBF being inside
+* +-VRECT): fwd_pulses (FWD high at its start plus FWD's rises at VDD/2), fwd_high_us (the
+* time FWD is high), zc_p_low_us, zc_n_low_us (the time each comparator reads forward),
+* q_back_nc (the charge the sink VS gave back, the negative part of i(vs)), q_sink_nc (the
+* net charge into VS), post_us (the window), pts_post (its time points).
+* Deck parameters: tmax, the step limit (`--at tmax=2u,0.2u`: 2 us is the whole-macro
+* benches'); code, the one-shot's DELAY (`--at code=28`: an opening early like the
+* calibration's first flips).
 
 .param tmax = 2u
 .param code = 32
 .param armed = 1
 .param tlead = 60u
-.param tstop = 110u
+.param tstop = 180u
 .param ip = 60u
 .param ftone = 200
 
@@ -47,7 +60,14 @@ XO3 S3 VSS VSS VDD VDD DELAY3 sky130_fd_sc_hd__buf_1
 XO4 S4 VSS VSS VDD VDD DELAY4 sky130_fd_sc_hd__buf_1
 XO5 S5 VSS VSS VDD VDD DELAY5 sky130_fd_sc_hd__buf_1
 XOC SC VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
-XOA SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
+* ARMED's latch: set at the start, reset by FLIP; ARMED = latch and armed
+AFL [FLIP VSS] [DFL DLO] kf_sa_adc
+AAL DLO DLO DLO DFL DAQ NULL kf_sa_dff
+AAQ [DAQ] [AQ] kf_sa_dac
+.model kf_sa_adc adc_bridge(in_low={vdd/2} in_high={vdd/2})
+.model kf_sa_dff d_dff(ic=1)
+.model kf_sa_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n)
+XOA AQ SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__and2_1
 XOK SK VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1
 XI1 CLK VSS VSS VDD VDD NI1 sky130_fd_sc_hd__inv_1
 XI2 RST_N VSS VSS VDD VDD NI2 sky130_fd_sc_hd__inv_1
@@ -110,7 +130,7 @@ REN ENS FLIP_EN 100
 
 .control
 set num_threads=1
-save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.zc_p) v(xk.zc_n) v(xk.fwd)
+save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.zc_p) v(xk.zc_n) v(xk.fwd) v(xk.armed) i(vs)
 tran 10n $&tstopc 0 $&tmax
 let npts = length(time)
 let vbf = v(vhar_p) - v(vhar_n)
@@ -138,6 +158,32 @@ let pts_flip = mean(inwin)*length(inwin)
 let pts_run = npts
 let t_flip_us = tr*1e6
 let tmax_us = tmax*1e6
+* after the flip: from FLIP's fall to the run's end
+let inpost = time ge tf
+let np1 = npts - 1
+let np2 = npts - 2
+let fwdh = (v(xk.fwd) gt vh) * inpost
+let fwdup = fwdh[1,np1] - fwdh[0,np2]
+meas tran fwd_tf find v(xk.fwd) at=$&tf
+let fwd_pulses = mean(fwdup gt 0.5)*length(fwdup) + (fwd_tf gt vh)
+let fwdt = v(xk.fwd) gt vh
+let zcpl = v(xk.zc_p) lt vh
+let zcnl = v(xk.zc_n) lt vh
+let ivsn = (i(vs) lt 0)*i(vs)
+meas tran fwd_high_s integ fwdt from=$&tf to=$&tstopc
+meas tran zcp_low_s integ zcpl from=$&tf to=$&tstopc
+meas tran zcn_low_s integ zcnl from=$&tf to=$&tstopc
+meas tran q_neg integ ivsn from=$&tf to=$&tstopc
+meas tran q_net integ i(vs) from=$&tf to=$&tstopc
+meas tran arm_v find v(xk.armed) at=$&ta
+let fwd_high_us = fwd_high_s*1e6
+let zc_p_low_us = zcp_low_s*1e6
+let zc_n_low_us = zcn_low_s*1e6
+let q_back_nc = -q_neg*1e9
+let q_sink_nc = q_net*1e9
+let post_us = (tstopc - tf)*1e6
+let armed_after = arm_v gt vh
+let pts_post = mean(inpost)*length(inpost)
 echo "ratio = $&ratio"
 echo "width_us = $&width_us"
 echo "res = $&res"
@@ -151,5 +197,14 @@ echo "pts_flip = $&pts_flip"
 echo "pts_run = $&pts_run"
 echo "time_points = $&npts"
 echo "tmax_us = $&tmax_us"
+echo "armed_after = $&armed_after"
+echo "fwd_pulses = $&fwd_pulses"
+echo "fwd_high_us = $&fwd_high_us"
+echo "zc_p_low_us = $&zc_p_low_us"
+echo "zc_n_low_us = $&zc_n_low_us"
+echo "q_back_nc = $&q_back_nc"
+echo "q_sink_nc = $&q_sink_nc"
+echo "post_us = $&post_us"
+echo "pts_post = $&pts_post"
 .endc
 .end

@@ -6,6 +6,20 @@
 * XZ3: VHAR_P ramps as in XZ1 but VHAR_N sits at 0.5 V (both low-side devices off, as while
 *      VBF passes zero): ZC_P must stay high throughout.
 * Ramps from -40 mV to +40 mV and back, through 1 kohm; kf_ref's 20 nA sunk from each IBZ.
+* Qualifier and overload, on a supply of their own (i_na is XZ1-XZ3's):
+* XZ4: as XZ3 with VHAR_N at 1.0 V (a weak flip's end leaves VBF near -1 V): ZC_P held high.
+* XZ5: VHAR_P at -40 mV (forward), VHAR_N ramps 0 to 3 V over 20 ms: qual_trip_v, the
+*      other terminal's level at which the hold ends and ZC_P falls.
+* XZ6: VHAR_P at -40 mV, VHAR_N steps from 0 to 3 V at 1 ms: qual_release_us, from the step
+*      to ZC_P's fall.
+* XZ7: a flip that opens early: at 5 ms VHAR_P falls from 3.0 V to -1.2 V in 1 us while
+*      VHAR_N rises to 3.0 V, 0.2 us there, then the inductor's current holds VHAR_P at -0.7 V
+*      in its clamp for 2 us and VHAR_N settles at 2.5 V; VHAR_P then sits at +0.2 mV (no
+*      current): ZC_P must stay high (overload_zc_min_v, from the clamp's end to 5.5 ms).
+* Deck parameter tmax: the step limit (0.5 us; at 0.2 us the delays move by under 0.5 us, at
+* tt 9.9 / 16.9 us against 9.4 / 17.0; without a limit the solver's own steps on the 1 ms
+* ramp misread them by up to 2.5 us).
+.param tmax = 0.5u
 XZ1 INP HI3 ZC_P1 ZC_N1 IBZ1 VDD 0 kf_zcd
 XZ2 HI3 INN ZC_P2 ZC_N2 IBZ2 VDD 0 kf_zcd
 XZ3 INP3 LO5 ZC_P3 ZC_N3 IBZ3 VDD 0 kf_zcd
@@ -26,9 +40,39 @@ RLO LO5S LO5 1k
 XL1 ZC_P1 ZC_N1 0 0 VDD VDD F1 sky130_fd_sc_hd__nand2_1
 XL2 ZC_P2 ZC_N2 0 0 VDD VDD F2 sky130_fd_sc_hd__nand2_1
 XL3 ZC_P3 ZC_N3 0 0 VDD VDD F3 sky130_fd_sc_hd__nand2_1
+* ---- qualifier and overload
+VDD2 VDD2 0 {vdd}
+XZ4 INP4 LO10 ZC_P4 ZC_N4 IBZ4 VDD2 0 kf_zcd
+XZ5 FW5 QR5 ZC_P5 ZC_N5 IBZ5 VDD2 0 kf_zcd
+XZ6 FW6 QS6 ZC_P6 ZC_N6 IBZ6 VDD2 0 kf_zcd
+XZ7 OVP OVN ZC_P7 ZC_N7 IBZ7 VDD2 0 kf_zcd
+IBZ4 IBZ4 0 20n
+IBZ5 IBZ5 0 20n
+IBZ6 IBZ6 0 20n
+IBZ7 IBZ7 0 20n
+RINP4 INPS INP4 1k
+VLO10 LO10S 0 1.0
+RLO10 LO10S LO10 1k
+VFW FWS 0 -40m
+RFW5 FWS FW5 1k
+RFW6 FWS FW6 1k
+VQR QRS 0 pwl(0 0 1m 0 21m 3.0)
+RQR QRS QR5 1k
+VQS QSS 0 pwl(0 0 1m 0 1.0001m 3.0)
+RQS QSS QS6 1k
+VOVP OVP 0 pwl(0 3.0 5m 3.0 5.001m -1.2 5.0012m -1.2 5.00125m -0.7 5.00325m -0.7 5.0033m 0.2m)
+VOVN OVN 0 pwl(0 -30m 5m -30m 5.0012m 3.0 5.0015m 3.0 5.0025m 2.5)
+XL4 ZC_P4 ZC_N4 0 0 VDD2 VDD2 F4 sky130_fd_sc_hd__nand2_1
+XL5 ZC_P5 ZC_N5 0 0 VDD2 VDD2 F5 sky130_fd_sc_hd__nand2_1
+XL6 ZC_P6 ZC_N6 0 0 VDD2 VDD2 F6 sky130_fd_sc_hd__nand2_1
+XL7 ZC_P7 ZC_N7 0 0 VDD2 VDD2 F7 sky130_fd_sc_hd__nand2_1
+.csparam tmax = {tmax}
+.csparam vddc = {vdd}
 .control
-save v(vdd) v(zc_p1) v(zc_n2) v(zc_p3) i(vdd)
-tran 5u 22m
+set num_threads=1
+save v(vdd) v(zc_p1) v(zc_n2) v(zc_p3) i(vdd) v(zc_p4) v(zc_p5) v(zc_p6) v(zc_p7) v(qr5)
+tran 5u 22m 0 $&tmax
+let npts = length(time)
 meas tran tp_r when v(zc_p1)={vdd/2} rise=1
 meas tran tp_f when v(zc_p1)={vdd/2} fall=1
 meas tran tn_r when v(zc_n2)={vdd/2} rise=1
@@ -45,5 +89,17 @@ print vth_rise_mv vth_fall_mv delay_rise_us delay_fall_us zc_held_min_v
 meas tran idd avg i(vdd) from=3m to=21m
 let i_na = -1e9*idd/3
 print i_na
+* qualifier and overload
+let vh = vddc/2
+meas tran zc_held_1v_min_v min v(zc_p4) from=1m to=22m
+meas tran tq5 when v(zc_p5)=$&vh fall=1
+meas tran qual_trip_v find v(qr5) at=$&tq5
+meas tran tq6 when v(zc_p6)=$&vh fall=1
+let qual_release_us = (tq6 - 1m)*1e6
+meas tran overload_zc_min_v min v(zc_p7) from=5.0033m to=5.5m
+print zc_held_1v_min_v qual_trip_v qual_release_us overload_zc_min_v
+let tmax_us = tmax*1e6
+echo "time_points = $&npts"
+echo "tmax_us = $&tmax_us"
 .endc
 .end

@@ -22,3 +22,6 @@ Fix
   reverse state (ZC high, falling threshold -15 mV). The weak-harvester run then gave
   -6e-5 uW (20 pA of leakage); the strong one lost its crossing pulses. The zcd bench checks
   the qualifier (zc_held_min_v: ZC_P stays at VDD with the other terminal at 0.5 V).
+  The qualifier tripped at 0.87 V, not 1.1 V, and let go at once; it now holds below about
+  half of VRECT (1.35-1.59 V over the corners) and lets go 15-22 us after the other
+  terminal has risen (doc/notes/zcd-overload-false-forward.rst).

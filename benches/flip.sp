@@ -150,7 +150,7 @@ while k < 5
   let gd2 = vecmax(abs(v(xfs.g) - v(xfs.vni)))
   let gd3 = vecmax(abs(v(xfs.n4) - v(xfs.g)))
   let gd4 = vecmax(abs(v(vhigh) - v(xfs.ins)))
-  let gd5 = vecmax(abs(v(xfs.bt) - v(xfs.npd)))
+  let gd5 = vecmax(abs(v(xfs.bt) - v(xfs.n1)))
   let gd6 = vecmax(abs(v(xfs.bbg) - v(xfs.bb)))
   let gdv = vector(6)
   let gdv[0] = gd1

@@ -10,10 +10,11 @@
 * reset then, KILL low) comes from a bench source through a sky130_fd_sc_hd__buf_1; each
 * input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire.
 * Printed: vgs_sw_max (the largest G - S of the flip switches over the run: they must stay
-* off), closed (1 if G - S ever passed 1 V), off_end (1 if the floating driver ends in its off
-* state: N4 - BB above 3 V, N1 - BB below 0.5 V, G - S below 0.1 V), vboot_end (BT - BB at the
-* end), bb_end, flip_seen (1 if FLIP ever passed VDD/2), t_ready_us (READY through VDD/2),
-* ready_end, time_points, pts_ramp (time points of the first 15 us), tmax_us.
+* off, G - S below 0.5 V, as FLIP_G never rises here), closed (1 if G - S ever passed 0.5 V),
+* off_end (1 if the floating driver ends in its off state: N4 - BB above 3 V, N1 - BB below
+* 0.5 V, G - S below 0.1 V), vboot_end (BT - BB at the end), bb_end, flip_seen (1 if FLIP ever
+* passed VDD/2), t_ready_us (READY through VDD/2), ready_end, time_points, pts_ramp (time
+* points of the first 15 us), tmax_us.
 * Deck parameter tmax: the step limit (`--at tmax=2u,0.2u`).
 
 .param tmax = 2u
@@ -104,7 +105,7 @@ let npts = length(time)
 let vh = vddc/2
 let vgs = v(xk.xfs.g) - v(xk.xfs.s)
 let vgs_sw_max = vecmax(vgs)
-let closed = vgs_sw_max gt 1.0
+let closed = vgs_sw_max gt 0.5
 let n4b = v(xk.xfs.n4) - v(xk.xfs.bb)
 let n1b = v(xk.xfs.n1) - v(xk.xfs.bb)
 let vbt = v(xk.xfs.bt) - v(xk.xfs.bb)

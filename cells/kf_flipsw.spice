@@ -18,16 +18,26 @@
 *        G's stage: N1 high = switches on.
 * Control by level, not by pulses: D1 (FLIP_G with its falling edge delayed by one
 * inverter-and-MIM stage) sinks a few uA from VSS through a VHIGH-gated cascode out of a PMOS
-* mirror on BT, whose 4x output lifts N1 against a pull-down to BB (two long NMOS, gate BT).
+* mirror on BT, whose 8x output lifts N1 against a pull-down to BB (a long NMOS, gate BT).
 * N1 is high exactly while D1 is, and low whenever no current comes: the off state is the
 * only state of the floating domain without a command, at the operating point, while VHIGH
 * or VDD ramp and between flips (no latch, nothing to set or miss). The domain takes current
-* only while D1 is high (about 10 uA for the flip's 2 us, from C_BOOT: 0.3 V of droop).
-* BB is released by MBB (gate NOR(FLIP_G, D1)) as FLIP_G rises, a few ns before D1 rises,
-* and held again as D1 falls.
+* only while D1 is high (about 14 uA for the flip's 2 us, from C_BOOT: 0.35 V of droop).
+* Power-up: while BT - BB is about 1 V every NMOS of the domain is below threshold, so the
+* pull-down cannot hold N1; N1 then sits where its capacitances put it. A 20 fF MIM from N1
+* to BB (4x N1's capacitance to BT) keeps it within 0.2 of BT - BB of BB, and a weak PMOS on
+* INS (gate BB) carries INS's displacement current instead of the mirror's diode, so the
+* chain reads off while it first works (G - S stayed under 0.05 V over the ramp, startup
+* bench, tt, ss_cold and ff_hot, at 2 us and 0.2 us step limits). The command itself needs
+* VDD valid: D1's slow edge is made by an NMOS discharging its node, so D1 is low while VDD
+* is below the thick devices' threshold (a PMOS charging it, as before, left D1 at VDD there
+* and the sink on: doc/notes/startup-floating-driver.rst).
+* BB is released by MBB (gate NOR(FLIP_G, DL)) as FLIP_G rises, a few ns before D1 rises,
+* and held again as DL, a slower copy of D1, falls.
 * Opening delay: FLIP_G falls -> D1 falls (one delay stage) -> the mirror stops -> N1 falls
-* -> G: 10-25 ns after FLIP_G falls (flip bench, t_open_ns), so the residue comparator,
-* strobed by the same falling edge, decides while the switches still conduct.
+* -> G: 10-25 ns after FLIP_G falls (flip bench, t_open_ns: 17.6-18.0 ns at tt, 24.2-24.8
+* at ss_cold, 15.5-15.8 at ff_hot), so the residue comparator, strobed by the same falling
+* edge, decides while the switches still conduct.
 *
 * Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um per finger (one contacted
 * strip a side); nrd = nrs = 0.29/w.
@@ -94,15 +104,33 @@ XMBH BB VRECT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 XMBS BB G S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0073 nrs=0.0073
 
 * ================= floating driver (rails BT / BB) =================
-* command mirror: diode W/L 1/0.5, output 4 x 1/0.5 (4x): the 2-7 uA of the sink (corners)
-* gives 8-28 uA into N1, at least twice what the pull-down takes; short channels keep INS's
-* load small, so the mirror stops within a few ns of its sink (W/L 2/1 devices took 14 ns)
+* command mirror: diode W/L 1/0.5, output 8 x 1/0.5 (8x): the sink's 2.6-6.5 uA (ss_cold to
+* ff_hot) less XMPU's 0.8-1.0 uA gives 14-44 uA into N1, at least twice what the pull-down
+* takes (7.0-10.9 uA); short channels keep INS's load small, so the mirror stops within a few
+* ns of its sink (W/L 2/1 devices took 14 ns)
 XMPSD INS INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XMPSM N1 INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* N1's pull-down: two NMOS W/L 0.42/20 in series, gate BT, about 4 uA at BT - BB = 4.5 V
-* (tt): holds N1 at BB without a command, and takes N1 down in about 5 ns when it stops
-XPD1 N1 BT NPD BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XPD2 NPD BT BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPSM N1 INS BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* INS's pull-up: two PMOS W/L 0.42/20 in series, gate BB, 0.8-1.0 uA at Vsd 1 V (ss_cold to
+* ff_hot, plain ngspice op run): while BT - BB is small it is the widest-open path to INS
+* (Vsg = BT - BB against the diode's few 100 mV), so INS's displacement current as BT ramps
+* comes through it and not through the mirror's diode (which copied it 4x into N1 and closed
+* the switches for 0.3 us, startup bench, tt); when the sink stops it lifts INS with the diode
+* (a single one brought the opening 2.7 ns earlier at tt). Off, INS sits at BT and it
+* carries nothing.
+XMPU1 INS BB NPU BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XMPU2 NPU BB BT BT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* N1's pull-down: one NMOS W/L 0.42/20, gate BT: 9.3 uA at BT - BB = 4.5 V (tt), 7.0 at 4.0 V
+* (ss_cold), 10.9 at 4.95 V (ff_hot): holds N1 at BB without a command and takes N1 (with
+* XCN1) down in about 6 ns when the mirror stops (two in series, half the current, left the
+* opening at 28.6 ns at tt with XCN1)
+XPD1 N1 BT BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* N1's hold while BT - BB is small: MIM 3 um x 3 um, about 20 fF, N1 to BB. N1's other
+* capacitance (mirror drains in BT's n-well, XIVP's gate) is about 5 fF to BT, so with no
+* current N1 follows BB, not BT, as BT - BB grows: G - S 0.013-0.045 V over the ramp
+* (startup bench, tt, ss_cold, ff_hot; without it 1.06 V at tt). An NMOS gate of W/L 2/2
+* in its place (12 fF only above threshold) still let N1 rise to 0.6 of BT - BB at ff_hot,
+* and G - S reach 1.06 V.
+XCN1 N1 BB sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * inverter N1 -> N2 (N2 high = off)
 XIVP N2 N1 BT BT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XIVN N2 N1 BB BB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58
@@ -126,23 +154,38 @@ XMSS1 YS D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1
 XMSS2 INS VHIGH YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ================= command logic (VDD, sky130_fd_sc_hd) =================
-* one delay stage, a g5v0d10v5 inverter (PMOS W/L 1/1, NMOS 0.42/1) into MIM and an hd
-* inverter: D1 follows FA's rise within about 10 ns and its fall one stage later (the PMOS
-* charging 120 fF), so that the switches open at least 10 ns after FLIP_G falls at ff_hot
-* and within 25 ns at tt (the level driver adds about 10 ns of its own after D1; with the
+* one delay stage: an hd inverter (FB = not FLIP_G), a g5v0d10v5 inverter (PMOS W/L 1/0.5,
+* NMOS 0.42/0.5) into MIM, and an hd buffer: D1 follows FLIP_G's rise within a few ns (the
+* PMOS charging 120 fF) and its fall one stage later (the NMOS discharging it: D1 falls
+* 4.3 ns after the strobe at tt, 8.8 at ss_cold, 2.7 at ff_hot), so that the switches open
+* 10-25 ns after FLIP_G falls (the level driver adds 11-15 ns of its own after D1; with the
 * pulsed latch of before, 150 fF gave 13.8 ns at tt but 8.9 ns at ff_hot:
-* doc/notes/flipsw-opening-delay-ff.rst). (RC stages of kf_rxhigh here stalled the
-* transient at the fast edges of kf_oneshot's FLIP: doc/notes/flipsw-rxhigh-delay.rst.)
-XB0 FLIP_G VSS VSS VDD VDD FA sky130_fd_sc_hd__buf_1
-XD1P DA FA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XD1N DA FA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XCD1 DA VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-XB1 DA VSS VSS VDD VDD D1 sky130_fd_sc_hd__inv_1
-* BB is held at VSS (MBB) except while FLIP_G or D1 is high: released as FLIP_G rises, before
-* D1 (a few ns later); held again as D1 falls, so that BB, and BT with
-* it, is on its way to VSS while S falls after the opening (one stage later, BT - S reached
-* 6.2 V at a late opening: doc/notes/flipsw-late-opening-island.rst)
-XNB FA D1 VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2_1
+* doc/notes/flipsw-opening-delay-ff.rst). The slow edge is the NMOS's, so that while VDD is
+* below the thick devices' threshold (power-up) DB stays at VSS and D1 low: the sink cannot
+* be commanded before VDD is valid (the PMOS-made slow edge of before left DB low there and
+* D1 at VDD, doc/notes/startup-floating-driver.rst). (RC stages of kf_rxhigh here stalled
+* the transient at the fast edges of kf_oneshot's FLIP: doc/notes/flipsw-rxhigh-delay.rst.)
+XB0 FLIP_G VSS VSS VDD VDD FB sky130_fd_sc_hd__inv_1
+XD1P DB FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XD1N DB FB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCD1 DB VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XB1 DB VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_1
+* BB is held at VSS (MBB) except while FLIP_G or DL is high: released as FLIP_G rises;
+* held again as DL falls, so that BB, and BT with it, is on its way to VSS while S falls
+* after the opening (one stage later, BT - S reached 6.2 V at a late opening:
+* doc/notes/flipsw-late-opening-island.rst). DL is FLIP_G with its fall delayed by a stage
+* like D1's but slower (NMOS W/L 0.42/1: 7.9 ns after the strobe at tt, 15.8 at ss_cold):
+* MBB pulls BB, and S with it through MBS, while the switches still conduct; taken from D1
+* (4.3 ns at tt, 2.5 at ff_hot) that pull came while the residue comparator was still
+* resolving at ff_hot (BB fell 0.13 V during its regeneration, flip bench, 2.05 us), so DL
+* keeps the re-hold where it was before D1 was made faster. Like D1, DL is low while VDD is
+* below the thick devices' threshold. BBG = not (DL or FLIP_G), from FB through the gate's
+* inverted input.
+XD2P DC FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XD2N DC FB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XCD2 DC VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+XB2 DC VSS VSS VDD VDD DL sky130_fd_sc_hd__buf_1
+XNB DL FB VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2b_1
 
 * ================= clamps (100 mA each, guard-ringed in layout) =================
 * n+/p-sub to VSS and p+/n-well to VRECT on each of LX, VHAR_P, VHAR_N. Each is drawn as
@@ -163,9 +206,12 @@ XCLN3 VHAR_N VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 
 XCLP3 VHAR_N VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
 
 * ================= LX snubber =================
-* 3.5 kohm (xhigh_po w 5.73 l 10: 1.75 squares) in series with 15 pF (2 x 61 um x 61 um MIM):
-* against LX's few pF on 47 uH (Z about 4 kohm at 13 MHz) it damps the ring to Q <= 0.5.
-XRSN LX SN VSS kf_rxhigh w=5.73 l=10
+* 3.5 kohm in series with 15 pF (2 x 61 um x 61 um MIM): against LX's few pF on 47 uH (Z
+* about 4 kohm at 13 MHz) it damps the ring to Q <= 0.5. The resistor is high_po (325 ohm/sq,
+* w 5.73 l 60.4: 10.6 squares and one 59 ohm head): a linear model. The xhigh_po body is a
+* behavioural resistor whose model has a false solution of hundreds of volts; at an early
+* opening SN ran to -1522 V and the step collapsed (doc/notes/flipsw-snubber-false-solution.rst).
+XRSN LX SN VSS sky130_fd_pr__res_high_po w=5.73 l=60.4
 XCSN1 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 XCSN2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 * estimated wire load of LX (pad, strap and clamp wiring)

@@ -17,7 +17,9 @@
 * with kf_ctrl's own logic from the Liberty, see below), code (the frozen
 * DELAY), cal_flips (FLIP pulses from READY's rise to CAL_DONE's), ratio_frozen (|VBF| after
 * over |VBF| before the first flip after CAL_DONE), t_ready_us, time_points (accepted time
-* points of the whole run), v_gate_max and v_drain_max (scripts/ratings.py). The logic
+* points of the whole run; budget 40,000), pts_startup (of them in the first 15 us; budget
+* 2,000), pts_flip (of them around that flip; budget 1,500), v_gate_max and v_drain_max
+* (scripts/ratings.py). The logic
 * prints each code it takes and a progress line every simulated millisecond ("ctrl: ...").
 * tmax is the step limit (2 us; `--at tmax=0.2u` for the check at a ten times smaller one).
 .param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=20.2m tmax=2u
@@ -33,6 +35,10 @@ save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xk.flip) v(xk.ready)
 tran 1u 25.1m 0 $&tmax
 let time_points = length(time)
 print time_points
+* the start-up's share of them (the supplies' ramp and the reference's start, first 15 us)
+let in_start = time le 15u
+let pts_startup = mean(in_start)*time_points
+print pts_startup
 let vh = v(vdd)[length(time) - 1]/2
 * harvested power: what the macro delivers into the 3.0 V node, i.e. into the sink
 let p_sink = v(vrect)*i(vs)
@@ -100,6 +106,10 @@ if (t_ready gt 0) and (t_cal gt 0)
   meas tran vbf1 find vbf at=$&tb1
   let ratio_frozen = abs(vbf1)/abs(vbf0)
   let w_frozen_us = (tf1 - tf0)*1e6
+  * that flip's share of the time points, from 1 us before FLIP rises to 2 us after it falls
+  let in_flip = (time ge (tf0 - 1u)) and (time le (tf1 + 2u))
+  let pts_flip = mean(in_flip)*time_points
+  print pts_flip
   print ratio_frozen
   print w_frozen_us
   print p_flip_uw

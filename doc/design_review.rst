@@ -150,8 +150,12 @@ one ten times smaller (``doc/runs.rst``).
        (doc/notes/residue-one-step-decision.rst). The ringing: ngspice lowers trtol to 1
        for XSPICE decks and the trapezoidal rule leaves stiff nodes alternating; the
        whole-macro benches integrate with Gear and keep trtol 7
-       (doc/notes/whole-macro-integration.rst). Open: the driver turns on for 0.3 us during
-       the supply ramp (doc/notes/startup-floating-driver.rst).
+       (doc/notes/whole-macro-integration.rst). The driver's command path is held off until
+       VDD is valid and its N1 is held to BB at low supply, so the switches stay off through
+       the supply ramp (G-S at most 0.045 V at three corners and both step limits,
+       doc/notes/startup-floating-driver.rst); the snubber's resistor is high_po
+       (doc/notes/flipsw-snubber-false-solution.rst). Open: the residue comparator's
+       decisions near zero current (doc/notes/residue-common-mode-decision.rst).
      - ``make flip`` (five widths, trapezoidal: RES 1,1,1,0,0); the ``flipev`` and
        ``startup`` event benches at 2 and 0.2 us (``doc/runs.rst``); the harvest bench
        prints ``time_points``.
@@ -187,8 +191,10 @@ one ten times smaller (``doc/runs.rst``).
      - blocks every run past the first flip
      - Not the onset: the step held at a few ns from a clock edge on, with trtol 1 that
        XSPICE brings; the conduction onset itself is clean and the same at 2 and 0.2 us
-       (doc/notes/onset-clock-edge-crawl.rst). Fixed with the integration settings of F2.
-       Found on the way: after an early opening the zero-crossing comparator reads a false
-       forward current (doc/notes/zcd-overload-false-forward.rst).
+       (doc/notes/onset-clock-edge-crawl.rst). With the integration settings of F2 the
+       harvest at tt runs past every flip. Found on the way and fixed: after an early
+       opening the zero-crossing comparator read a false forward current
+       (doc/notes/zcd-overload-false-forward.rst). Open: at ss_cold and ff_hot the harvest
+       still stalls after an opening (signoff/pending).
      - The ``onset`` event bench at 2 and 0.2 us, both directions; the harvest bench runs
        past every flip and prints its time points.

@@ -9,16 +9,26 @@ drawn yet). "Not run" says what has not been run yet.
 Zero-crossing comparators (``make zcd``: ``signoff sim benches/extra.toml zcd``)
 --------------------------------------------------------------------------------
 
-=========== ============ ============ ============ ============ =============== ========
-corner      rise (mV)    fall (mV)    delay rise   delay fall   qualifier held  I (nA)
-                                      at 75 V/s    at 75 V/s    (ZC_P, V)       each
-=========== ============ ============ ============ ============ =============== ========
-tt          +1.80        -15.16       8.8 us       14.5 us      1.80 (VDD)      95
-ss_cold     +1.69        -12.95       8.1 us       19.0 us      1.62 (VDD)      97
-ff_hot      +1.67        -17.98       2.0 us       17.0 us      1.98 (VDD)      98
-=========== ============ ============ ============ ============ =============== ========
+The cell with its input path through high_po and a pass device, and the qualifier at about
+half of VRECT (doc/notes/zcd-overload-false-forward.rst); 0.5 us step limit, about 44,000
+time points a run; "held" is ZC with the other terminal at 0.5 V and 1.0 V; "overload" is
+ZC after VHAR_P at -1.2 V then -0.7 V with VHAR_N ending at 2.5 V (must stay high):
 
-Plan: +2 / -15 mV, delay <= 20 us, <= 150 nA each. Untrimmed offset with mismatch: not run.
+=========== ============ ============ ============ ============ ========== ======= ======= ========== ======
+corner      rise (mV)    fall (mV)    delay rise   delay fall   held       trip    release overload   I (nA)
+                                      at 75 V/s    at 75 V/s               (V)     (us)               each
+=========== ============ ============ ============ ============ ========== ======= ======= ========== ======
+tt          +1.86        -15.77       9.4 us       17.0 us      VDD, VDD   1.38    18.3    VDD        93
+ss_cold     +1.76        -13.61       10.7 us      18.3 us      VDD, VDD   1.59    15.4    VDD        88
+ff_hot      +1.70        -18.55       8.0 us       15.8 us      VDD, VDD   1.35    21.7    VDD        99
+tt, earlier +1.81        -15.18       9.6 us       16.8 us      VDD, 0 V   0.87    0.22    0 V        96
+cell
+=========== ============ ============ ============ ============ ========== ======= ======= ========== ======
+
+Plan: +2 / -15 mV, delay <= 20 us, <= 150 nA each. At a 0.2 us step limit, tt gave 9.9 /
+16.9 us. (The earlier table of this page, 14.5 us fall delay at tt, came from runs with
+no step limit, which misread the delays by up to 2.5 us.) Untrimmed offset with mismatch:
+not run.
 
 Reference (CI bench ``ref``, ``signoff sim signoff/kimflip.toml ref``)
 ----------------------------------------------------------------------
@@ -39,63 +49,50 @@ kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
 One-shot (bench ``oneshot``, outside CI: ``make oneshot``)
 ----------------------------------------------------------
 
-``signoff sim CONFIG oneshot --corner C --samples N`` (mismatch samples 1-N); "now" is the
-cell with the mended reset path (reset latch, RESET_B held until RUN falls, wire loads on
-the control nets) and TRIG 50 ns high:
+``signoff sim benches/extra.toml oneshot --corner C --samples 0``, the cell with its run and
+arm nodes held by keepers (doc/notes/oneshot-step-limits.rst), trtol 1, 50 ns step limit:
 
-============================= ============= ============= ================= ===============
-run                           w0_us         w63_us        step_min_ns       pulses missing
-                                                                            or repeated
-============================= ============= ============= ================= ===============
-now, tt, nominal (no          0.737         5.103         4.49              none
-mismatch, benches/extra.toml)
-now, tt, samples 1-2          0.683, 0.666  5.106, 5.052  4.86, -209 (*)    none
-now, ss_cold, samples 1-2     1.040, 1.014  7.584, 7.726  9.59, 9.30        none
-now, ff_hot, samples 1-2      (none)        (none)        (none)            both: FLIP fell
-                                                                            with TRIG
-ff_hot sample 1, chgtol       0.502         3.403         0.68              none
-1e-16, trtol 1 (an earlier
-form of the reset path; 4.9
-CPU minutes a run)
-before, tt, trtol 1           0.641-0.694   4.845-5.051   5.94-8.51         none (3 runs)
-before, tt, trtol 1, reltol   0.681-0.721   4.854-5.087   8.68-9.23         none (3 runs)
-2e-4, chgtol 1e-16
-before, CI run, tt            0.647-0.748   4.91-5.21     -6.7 to 4.9       3 of 30 runs
-before, CI run, ss_cold       0.944-1.033   7.01-7.84     7.4-10.1          14 of 29 runs
-before, ff_hot, trtol 1       (none)        (none)        (none)            all: FLIP rose
-                                                                            again by itself
-============================= ============= ============= ================= ===============
+=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
+corner      bad   w0 (us)  w32 (us) w63 (us) step_min     step_max     p_avg   points   CPU
+            pulses                           (ns)         (ns)         (uW)    (a pulse)
+=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
+tt          0     0.739    1.333    5.159    8.68         393.5        0.093   25,139   105 s
+                                                                               (393)
+ss_cold     0     1.045    1.919    7.412    16.46        562.5        0.058   25,049   92 s
+ff_hot      0     0.510    0.873    3.460    3.07         267.1        0.156   25,381   93 s
+=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
 
-Rows: w0_us <= 1.2, w63_us >= 3.0, step_min_ns >= 0 (30 samples a corner). A ff_hot sample
-rerun with a 0.1 ns step limit gives one clean pulse a slot, so the ff_hot failures are the
-simulator's steps, not the circuit (doc/notes/oneshot-lost-pulses.rst). (*) the ramp's
-0.25 V crossing came 127 ns after TRIG at code 22 and 72 ns at code 23: the crossing falls
-inside the charge step that the group switches put on RAMP, so the step figure measures
-that transient (the same note; an earlier cell version gave -2.83 ns for this sample).
+The 64 widths at a 50 ns and a 5 ns step limit (copies of the deck, nominal, trtol 1) agree
+within 1.1 ns at tt and 1.0 ns at ff_hot (5 ns runs: about 132,000 points, 280 CPU s);
+without trtol 1 within 6.3 and 7.0 ns. Before, with two latches of kit gates on 1 pF: 3.2
+and 2.7 ns (doc/notes/oneshot-state-latch.rst); with the kit flip-flop, ff_hot lost or
+repeated pulses at this step limit (doc/notes/oneshot-lost-pulses.rst). TRIG held high 6 us:
+one pulse. A power-up run (VDD and VHIGH from 0 in 10 us, TRIG low) with the latch cell:
+no FLIP pulse at 50 ns and 5 ns limits, at all three corners. Not run with the keeper cell:
+the power-up deck, the 30 mismatch samples a corner (rows pulse_*), ss_cold at 5 ns.
+Points a pulse: about 395, against the next step's budget of 80.
 
 Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra.toml flip``)
 ---------------------------------------------------------------------------------------------
 
-Single flips from VBF = +3.0 V at five fixed widths, tt (the flip bench as built):
+Single flips from VBF = +3.0 V at five fixed widths (1.95, 2.05, 2.15, 2.25, 2.35 us),
+trapezoidal, the flip switch with its level-controlled driver and power-up holds:
 
-=========== =========== ================== ===== ================
-width (us)  flip ratio  current at opening RES   LX settles in
-=========== =========== ================== ===== ================
-1.95        0.806       +11.2 mA           1     0.26 us
-2.05        0.830       +5.9 mA            1     0.20 us
-2.15        0.836       +0.55 mA           1     0.08 us
-2.25        0.818       -4.7 mA            0     0.17 us
-2.35        0.770       -9.8 mA            0     0.26 us
-=========== =========== ================== ===== ================
+=========== ========================================= ============ =============== =========
+corner      flip ratio                                RES          opening after   energy
+                                                                   the strobe      (nJ)
+=========== ========================================= ============ =============== =========
+tt          0.817, 0.843, 0.851, 0.833, 0.783         1,1,1,1,0    17.6-18.0 ns    0.23-0.25
+ss_cold     0.816, 0.841, 0.849, 0.832, 0.784         1,1,0,1,0    24.2-24.8 ns
+ff_hot      0.800, 0.822, 0.826, 0.806, 0.755         0,0,0,0,0    15.5-15.8 ns
+=========== ========================================= ============ =============== =========
 
-RES changes sign between 2.15 and 2.25 us, as the search needs. Energy from VHIGH 0.19 nJ a
-flip (plan <= 0.5 nJ); the switches open 18 ns after the strobe (plan >= 10 ns);
-R(M1)+R(M2) = 3.02 ohm plus 0.4 ohm of estimated wiring at 40.7 mA, tt. Largest ``|Vgs|``,
-``|Vgd|``, ``|Vgb|``, ``|Vds|`` of the block's devices 5.00 V. ff_hot (an earlier version of the cell,
-before the S clamp): flip ratio 0.749-0.815, opening 11.6 ns after the strobe, 3.19 ohm,
-largest gate voltage 5.499 V. ss_cold: only two widths ran (0.819, 0.846) on an earlier
-version. Not run: R(M1)+R(M2) at ss, 70 C, VHIGH 4.5 V; the residue comparator's offset
-with mismatch.
+RES should change sign between 2.15 and 2.25 us: it does not reliably
+(doc/notes/residue-common-mode-decision.rst, open). R(M1)+R(M2) 3.12 ohm with the 0.4 ohm of
+estimated wiring at tt; largest ``|Vgs|`` 4.65 V at tt, 5.23 V at ff_hot (VHIGH 5.5 V).
+Under Gear at this bench's steps the ratio at 2.15 us read 0.832 against 0.851 with the
+trapezoidal rule (doc/notes/flipsw-gear-flip-ratio.rst). Not run: R(M1)+R(M2) at ss, 70 C,
+VHIGH 4.5 V; the residue comparator's offset with mismatch.
 
 Sweep (``make sweep``)
 ----------------------
@@ -119,30 +116,69 @@ so the bench's tone is 300 Hz (a flip every 1.67 ms), not the plan's three clock
 Harvest (CI bench ``harvest``)
 ------------------------------
 
-- ``signoff sim signoff/kimflip.toml harvest`` (all three corners, the committed cells, a
-  45-minute limit): no corner finished; no figure.
-- The same bench at tt with the one-shot of the day before its last change, stopped and
-  resumed at every simulated ms to print progress: finished in 12 CPU minutes (about 22
-  CPU seconds a simulated ms after the first ms), no flip at any saved time point, the code
-  moving anyway (100, 110, 010, 111), CAL_DONE low, VBF held at 0 V after FLIP_EN fell,
-  v_gate_max = v_drain_max = 5.28 V.
-- The same bench at tt with the committed cells of the day before: not finished after 75
-  CPU minutes (stopped).
-- With chgtol 1e-16 and trtol 1 (the tolerance that resolves the logic in the one-shot
-  bench): not at 1 ms after 17 CPU minutes (stopped). The circuit's own answer to the harvest
-  is therefore still unknown.
+The whole macro with kf_ctrl co-simulated, Gear with trtol 7, the logic at a 10 ns time
+unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), the cells
+of this page:
 
-An earlier clean-clone CI run at a 5 us step limit (``signoff run``, before the bench's
-printing was mended):
+=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
+corner      p_flip    p_noflip  gain   supply   code      flips  ratio   v_gate   v_drain  time
+            (uW)      (uW)             (uW)     (search)         frozen  max (V)  max (V)  points
+=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
+tt          99.49     39.63     2.511  0.744    47 (32,   6      0.840   5.396    5.618    24,905
+                                                48, 40,
+                                                44, 46,
+                                                47)
+ss_cold     SS_ROW
+ff_hot      FF_ROW
+=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
 
-=========== ============ ============== ======= ============= ============ =============
-corner      p_flip_uw    p_noflip_uw    gain    DELAY at 20ms  CAL_DONE     v_gate_max
-=========== ============ ============== ======= ============= ============ =============
-tt          39.7         39.7           1.00    63            low          5.12 V
-ff_hot      -0.0015      -0.0015        1.00    40            low          5.95 V
-=========== ============ ============== ======= ============= ============ =============
+About 5.5 minutes of wall time at tt. The supply figure is the macro's transistors (0.737
+uW) plus kf_ctrl's logic from the Liberty (0.007 uW). Earlier runs on the way, tt:
 
-doc/notes/harvest-no-calibration.rst keeps the open failure.
+- kf_ctrl as transistors (the first landing): not finished in 45 minutes at any corner.
+- Co-simulated, trapezoidal (trtol 1 from XSPICE): one flip at 2.52 ms, then the step held
+  at a few ns from the clock edge at 3.0 ms on (doc/notes/onset-clock-edge-crawl.rst);
+  stopped after 15 CPU minutes.
+- Co-simulated, trapezoidal with trtol 7: the supply ramp not finished in 4 CPU minutes.
+- Gear with trtol 7, the logic at 1 ns: calibrated (frozen 46 after six flips) but
+  "time reversal" errors from the logic's simulator at three flips, which void a run; with
+  the d_cosim model's output delay at 10 ns: 13 such lines, the figures otherwise 98.8 uW,
+  gain 2.49, code 43, ratio 0.782, 28,218 points (doc/notes/whole-macro-integration.rst).
+- The same with the snubber's xhigh_po resistor: ss_cold and ff_hot stalled after early
+  openings (doc/notes/flipsw-snubber-false-solution.rst).
+
+Event benches (``benches/extra.toml``)
+--------------------------------------
+
+Each starts just before its event; ``--at tmax=2u,0.2u`` runs it at its own step limit and
+at one ten times smaller. tt unless said.
+
+=================================== ====================================== ====================================== ==========
+bench                               at 2 us                                at 0.2 us                              agree
+=================================== ====================================== ====================================== ==========
+``onset`` (conduction after a       VHAR_N at VRECT 382.52 us, ZC_P falls  382.60 us, 606.83 us, 54.56 uA, states yes
+flip from state A)                  606.78 us, sink 54.55 uA, states       0/1/1; 7,721 points, 28 CPU s
+                                    0/1/1; 1,053 points, 11 CPU s
+``onset``, from state B (once)      382.91 us, ZC_N falls 599.55 us,       not run                                --
+                                    states 1/0/1; 1,002 points
+``flipev`` (code 32, the flip path  width 1.3316 us, ratio 0.2879, RES 1,  width 1.3316 us, ratio 0.2880, RES 1,  yes
+from the zero crossing)             no FWD after it; 1,647 points around   the same states; 1,477 points around
+                                    the flip, 1,824 in all                 the flip, 2,386 in all
+``startup`` (supplies from 0 in     G-S at most 0.045 V, switches off at   0.045 V, off, READY 26.60 us;          yes
+10 us)                              the end, READY at 27.12 us; 603 points 1,008 points
+``startup``, ss_cold                0.045 V, off, READY 36.68 us; 764      0.045 V, off, READY 35.98 us; 1,165    yes
+``startup``, ff_hot                 0.013 V, off, READY 19.97 us; 942      0.013 V, off, READY 19.81 us; 1,324    yes
+=================================== ====================================== ====================================== ==========
+
+The flip-path bench's logic stand-in clears ARMED at FLIP through an XSPICE flip-flop, so
+that deck too runs with trtol 1 (trapezoidal). Before its fixes: with the pulsed latch in
+the flip switch the operating point left the latch half set and the switches never closed
+(doc/notes/flipsw-pulsed-latch.rst); with the kit-gate latches in the one-shot the widths
+were 23 ns apart and the 0.2 us run's snubber node ran to -1522 V
+(doc/notes/oneshot-step-limits.rst, doc/notes/flipsw-snubber-false-solution.rst).
+The zero-crossing comparator after an early opening (``flipev --at code=C``, 2 us, about
+100 us after the flip): no FWD pulse at codes 24, 28, 32, 36; the earlier cell gave one at
+28 and at 36, where VRECT fed 0.95 nC back (doc/notes/zcd-overload-false-forward.rst).
 
 The review's cases
 ------------------

@@ -10,14 +10,15 @@ reached zero when the switches open. The target is at least 60 uW into 3.0 V at 
 corner (kimflip specification, section 1).
 
 ```
-make harvest    # the whole circuit on transistors at typical: prints the harvested power
+make harvest    # the whole circuit at typical (about 6 minutes): prints the harvested power
 make test       # the project's tests, then `signoff run` on every configuration in signoff/
 ```
 
 `make harvest` builds the calibration logic from its SystemVerilog source and runs the
-whole-circuit bench (`benches/harvest.sp`) at the typical corner with the sign-off tool;
-`p_flip_uw` is the harvested power with flipping, `p_noflip_uw` the same bench with flipping
-disabled. `make test` is what CI runs (`.ci/run` installs what it needs first).
+whole-circuit bench (`benches/harvest.sp`) at the typical corner with the sign-off tool:
+every analog block on transistors, the logic co-simulated; it calibrates, then prints
+`p_flip_uw`, the harvested power with flipping, and `p_noflip_uw`, the same bench with
+flipping disabled. `make test` is what CI runs (`.ci/run` installs what it needs first).
 
 The project needs **signoff**, the sign-off command installed on the machine
 (`signoff help`): it runs the benches at every corner and with mismatch, and judges each
@@ -61,46 +62,64 @@ outside CI: `doc/runs.rst`.
 Every figure below is from the schematic (transistors with junction areas and estimated wire
 loads; nothing is drawn yet), from the run named beside it: "CI" is `signoff run
 signoff/kimflip.toml` as `make test` runs it; `doc/runs.rst` records the runs outside CI
-(`make X`). Rows not met, and parts not built yet, stand in `signoff/pending`. The last
-clean-clone run of `.ci/run` (empty HOME, 8 cores) ended `SIGNOFF OPEN` in 1827 s: the
-reference's rows met, every other row listed in `signoff/pending`.
+(`make X`) and the event benches. Rows not met, and parts not built yet, stand in
+`signoff/pending`.
 
-**The whole macro does not yet calibrate or harvest in simulation.** In the whole-macro
-bench the kit's logic cells (kf_ctrl, the glue, the one-shot's flip-flop) take states
-within single time steps of ngspice, so flips and search decisions come or go with the step
-sequence: no run has shown a frozen code, and the harvest rows are open
-(doc/notes/harvest-no-calibration.rst). The blocks work on their own benches.
+The whole macro runs with kf_ctrl co-simulated: its synthesised gate-level netlist runs in
+Icarus inside ngspice (d_cosim), behind transistor copies of its port buffers
+(`benches/cosim/`); every analog block, the glue and every kit cell inside a block are
+transistors. The whole-macro benches integrate with Gear at ngspice's usual trtol
+(doc/notes/whole-macro-integration.rst). kf_ctrl's own supply power, which the co-simulation
+does not draw, is counted from the kit's Liberty (6.9 nW at typical,
+doc/notes/ctrl-supply-count.rst).
+
+Whole-macro harvest (`signoff sim signoff/kimflip.toml harvest --corner C`, the run that CI
+repeats; doc/runs.rst):
+
+| row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls after the eighth flip (20.02 ms) | no figure: the run stalls after the first flip's early opening |
+| harvest_gain: over flipping disabled (39.6 uW) | >= 2.2 | 2.51 | no figure | no figure |
+| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.744 (0.737 transistors, 0.007 kf_ctrl's logic from the Liberty) | | |
+| rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 5.40 (residue comparator's tail); 5.62 | no figure | no figure |
+| harvest_stretch | >= 80 uW | 99.5 (met) | | |
+| project row harvest_frozen_ratio: the first flip after the freeze | >= 0.75 | 0.840 (code 47 frozen, 2.15 us) | no figure | no figure |
+| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | 6 (frozen at 36) | no figure |
+| time points (budget 40,000; start-up 2,000; a flip 1,500) | | 24,905; 1,510; 570 | | |
+
+At tt the run takes about 5.5 minutes of wall time on a loaded 8-core machine. The margins at
+tt: harvest 66%, gain 14%, supply 88%, gate rating 0.10 V. CI_LINE
 
 | row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | no figure: the run did not finish in 45 minutes | the same | the same | signoff sim, all corners |
-| harvest_gain: over flipping disabled | >= 2.2 | no figure | | | CI |
-| supply_power: VHIGH and VDD after the freeze | <= 6 uW | no figure (the code never froze) | | | CI |
-| rating_gate, rating_drain: largest Vgs, Vgd, Vgb; Vds | <= 5.5 V; <= 10.5 V | no figure (the same runs) | | | signoff sim, all corners |
-| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.737 (nominal); 0.666-0.683 (2 samples) | 1.014-1.040 (2 samples) | 0.502 (1 sample, fine tolerances, an earlier form of the reset path) | make oneshot |
-| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.103; 5.052-5.106 | 7.584-7.726 | 3.403 | make oneshot |
-| pulse_monotonic: smallest step | >= 0 ns | 4.49; -209 and 4.86 (the -209 is the 0.25 V crossing's flaw, doc/notes/oneshot-lost-pulses.rst) | 9.30-9.59 | 0.68 | make oneshot |
-| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
+| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.739 | 1.045 | 0.510 | make oneshot, nominal |
+| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.159 | 7.412 | 3.460 | make oneshot, nominal |
+| pulse_monotonic: smallest step | >= 0 ns | 8.68 | 16.46 | 3.07 | make oneshot, nominal |
+| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI (an earlier run) |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI (an earlier run) |
 | flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
 
-The one-shot's 30-sample rows run outside CI: at ff_hot its flip-flop repeats or loses
-pulses at the bench's time steps (a 0.1 ns step limit gives clean pulses), and the charge
-tolerance that resolves it costs about 7 CPU hours for the 90 runs
-(doc/notes/oneshot-lost-pulses.rst).
+The one-shot's 30-sample rows run outside CI (`make oneshot`, about 1.5 CPU minutes and 395
+time points a pulse, against the next step's budget of 80); the mismatch samples have not
+been run with its present cell.
 
-Flip path at tt (`make flip`, single flips at fixed widths): flip ratio 0.836 at 2.15 us,
-R(M1)+R(M2) 3.0 ohm plus 0.4 ohm of estimated wiring, 0.19 nJ from VHIGH a flip; the
-residue comparator's decision changes sign between 2.15 and 2.25 us.
+Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
+and at one ten times smaller; doc/runs.rst): the conduction onset after a flip
+(`onset`) gives the same times and states at 2 and 0.2 us; the flip path from the zero
+crossing (`flipev`) and the supply ramp (`startup`) are listed with what still differs.
 
 ## Layout of the repository
 
 - `cells/` leaf SPICE subcircuits, one block a file; `top/` the macro; `rtl/` the logic.
 - `benches/` plain ngspice decks run by signoff (`signoff/kimflip.toml` lists them).
-- `scripts/` the logic's synthesis script and netlist converter, and the device-rating
-  measurement (`ratings_ctl.py`, `ratings.py`) with its tests in `tests/`.
+- `scripts/` the logic's synthesis script, the count of its frozen supply power from the
+  Liberty (`ctrl_power.py`), and the device-rating measurement (`ratings_ctl.py`,
+  `ratings.py`), with their tests in `tests/`.
+- `benches/cosim/` kf_ctrl's co-simulated form for the whole-macro benches (the d_cosim
+  wrapper with transistor port buffers, the Verilog wrapper that prints the run's progress)
+  and the known-answer search that tests it.
 - `signoff/` the configuration, the copy of the locked limits, and `pending`.
-- `build/` everything generated (the synthesised netlist, rating lines, sign-off runs); never
-  committed.
+- `build/` everything generated (the synthesised netlist and its co-simulation build, the
+  kit's cell models at a 10 ns unit, rating lines, sign-off runs); never committed.

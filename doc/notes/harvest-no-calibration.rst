@@ -1,5 +1,5 @@
-Whole macro: the logic's states depend on the time steps; no calibrated harvest yet (open)
-==========================================================================================
+Whole macro: the logic's states depend on the time steps; no calibrated harvest
+================================================================================
 
 Seen
   Schematic, the harvest bench at tt unless said, all with a 2 us step limit:
@@ -58,3 +58,14 @@ Fix
   at low supply. What is next: hold the floating domain at a defined level while VHIGH is
   low (a real power-on clamp, which the circuit needs anyway), then a bench whose logic
   events are resolved at a cost that fits CI.
+
+Fix, later
+  kf_ctrl is co-simulated in the whole-macro benches (its gate-level netlist in Icarus
+  inside ngspice, its port buffers transistors: benches/cosim/), the one-shot's flip-flop
+  is replaced by keeper-held state nodes (doc/notes/oneshot-step-limits.rst), the flip
+  switch's driver is level-controlled with a defined power-up
+  (doc/notes/flipsw-pulsed-latch.rst, doc/notes/startup-floating-driver.rst), and the
+  whole-macro benches integrate with Gear at trtol 7 (doc/notes/whole-macro-integration.rst).
+  The harvest bench at tt then calibrates in six flips (code 47) and harvests 99.5 uW
+  (doc/runs.rst). At ss_cold and ff_hot the run still stalls after an opening
+  (signoff/pending).

@@ -1,5 +1,5 @@
-Whole macro: the time step stays at a few ns after a clock edge past the first flip (open)
-=========================================================================================
+Whole macro: the time step stayed at a few ns after a clock edge past the first flip
+===================================================================================
 
 Seen
   Schematic, tt, 2 us step limit, trapezoidal, rshunt 1e12, xmu 0.45. The harvest deck
@@ -38,7 +38,8 @@ Cause
   undamped at pA level is not yet found.
 
 Fix
-  Open, in kf_flipsw's LX cluster (the snubber and the switches' floating nodes), where the
-  flip's own ringing was seen (doc/notes/flipsw-trap-ringing.rst). The onset bench covers
-  the onset itself at two step limits; a rerun with trtol = 1 there is the short check for
-  a fix of the crawl (a few CPU seconds a run, against minutes for the whole macro).
+  The whole-macro benches integrate with Gear and keep trtol 7 for their XSPICE devices
+  (benches/fixture.inc; doc/notes/whole-macro-integration.rst, where the body nodes of the
+  MOS models and the VDD domain's logic nodes were seen alternating at trtol 1). The
+  co-simulated harvest at tt then runs through eight flips and both measured half periods
+  in 24,905 time points. The onset bench covers the onset itself at two step limits.

@@ -52,15 +52,15 @@ One-shot (bench ``oneshot``, outside CI: ``make oneshot``)
 ``signoff sim benches/extra.toml oneshot --corner C --samples 0``, the cell with its run and
 arm nodes held by keepers (doc/notes/oneshot-step-limits.rst), trtol 1, 50 ns step limit:
 
-=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
-corner      bad   w0 (us)  w32 (us) w63 (us) step_min     step_max     p_avg   points   CPU
-            pulses                           (ns)         (ns)         (uW)    (a pulse)
-=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
-tt          0     0.739    1.333    5.159    8.68         393.5        0.093   25,139   105 s
-                                                                               (393)
-ss_cold     0     1.045    1.919    7.412    16.46        562.5        0.058   25,049   92 s
-ff_hot      0     0.510    0.873    3.460    3.07         267.1        0.156   25,381   93 s
-=========== ===== ======== ======== ======== ============ ============ ======= ======== ======
+=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
+corner      bad    w0 (us)  w32 (us) w63 (us) step_min     step_max     p_avg   points     CPU
+            pulses                            (ns)         (ns)         (uW)    (a pulse)
+=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
+tt          0      0.739    1.333    5.159    8.68         393.5        0.093   25,139     105 s
+                                                                                (393)
+ss_cold     0      1.045    1.919    7.412    16.46        562.5        0.058   25,049     92 s
+ff_hot      0      0.510    0.873    3.460    3.07         267.1        0.156   25,381     93 s
+=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
 
 The 64 widths at a 50 ns and a 5 ns step limit (copies of the deck, nominal, trtol 1) agree
 within 1.1 ns at tt and 1.0 ns at ff_hot (5 ns runs: about 132,000 points, 280 CPU s);
@@ -120,19 +120,28 @@ The whole macro with kf_ctrl co-simulated, Gear with trtol 7, the logic at a 10 
 unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), the cells
 of this page:
 
-=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
-corner      p_flip    p_noflip  gain   supply   code      flips  ratio   v_gate   v_drain  time
-            (uW)      (uW)             (uW)     (search)         frozen  max (V)  max (V)  points
-=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
-tt          99.49     39.63     2.511  0.744    47 (32,   6      0.840   5.396    5.618    24,905
+=========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
+corner      p_flip    p_noflip  gain   supply   code       flips  ratio   v_gate   v_drain  time
+            (uW)      (uW)             (uW)     (search)          frozen  max (V)  max (V)  points
+=========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
+tt          99.49     39.63     2.511  0.744    47 (32,    6      0.840   5.396    5.618    24,905
                                                 48, 40,
                                                 44, 46,
                                                 47)
-ss_cold     SS_ROW
-ff_hot      FF_ROW
-=========== ========= ========= ====== ======== ========= ====== ======= ======== ======== =========
+ss_cold     --        --        --     --       36 (32,    6      --      --       --       --
+                                                48, 40,
+                                                36, 38,
+                                                37)
+ff_hot      --        --        --     --       --         --     --      --       --       --
+=========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 
-About 5.5 minutes of wall time at tt. The supply figure is the macro's transistors (0.737
+At ss_cold the run calibrates (code 36 frozen after six flips) and stalls during the
+eighth flip (20.02 ms); at ff_hot the step stays small after the first flip's early opening
+(code 32 gives 0.87 us there): 5 ms after 12 minutes. Neither finishes in the bench's 30
+minutes (signoff/pending). The same at tt with a 0.2 us step limit (``--at tmax=0.2u``,
+once): the same codes (32, 48, 40, 44, 46, 47, frozen 47 at 15.625 ms), 99.50 uW, gain
+2.510, supply 0.745 uW, ratio 0.8403 after the freeze, v_drain_max 5.47 V, 137,064 time
+points. About 5.5 minutes of wall time at tt. The supply figure is the macro's transistors (0.737
 uW) plus kf_ctrl's logic from the Liberty (0.007 uW). Earlier runs on the way, tt:
 
 - kf_ctrl as transistors (the first landing): not finished in 45 minutes at any corner.

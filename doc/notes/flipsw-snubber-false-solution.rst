@@ -1,5 +1,5 @@
 flipsw: the snubber's xhigh_po resistor took a false solution at an early opening
-================================================================================
+=================================================================================
 
 Seen
   Schematic, tt, the flip-path event bench (whole macro, a stand-in for the logic, code 32)

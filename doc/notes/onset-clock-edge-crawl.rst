@@ -1,5 +1,5 @@
 Whole macro: the time step stayed at a few ns after a clock edge past the first flip
-===================================================================================
+====================================================================================
 
 Seen
   Schematic, tt, 2 us step limit, trapezoidal, rshunt 1e12, xmu 0.45. The harvest deck

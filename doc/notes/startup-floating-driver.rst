@@ -1,5 +1,5 @@
 startup: the flip switches' driver turned on for 0.3 us during the supply ramp
-=============================================================================
+==============================================================================
 
 Seen
   Schematic, tt, the start-up bench (benches/startup.sp: whole macro with a stand-in for

@@ -1,5 +1,5 @@
 Whole macro with co-simulated logic: trtol, the trapezoidal rule and the logic's clock
-=====================================================================================
+======================================================================================
 
 Seen
   Schematic, tt, every figure from scratch copies of the decks that ``signoff sim`` writes.

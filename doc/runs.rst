@@ -137,8 +137,11 @@ ff_hot      --        --        --     --       --         --     --      --    
 
 At ss_cold the run calibrates (code 36 frozen after six flips) and stalls during the
 eighth flip (20.02 ms); at ff_hot the step stays small after the first flip's early opening
-(code 32 gives 0.87 us there): 5 ms after 12 minutes. Neither finishes in the bench's 30
-minutes (signoff/pending). The same at tt with a 0.2 us step limit (``--at tmax=0.2u``,
+(code 32 gives 0.87 us there): 7 ms after 30 minutes in the clean-clone CI run (codes 32,
+48, 56). Neither finishes in the bench's 30 minutes (signoff/pending). The clean-clone CI
+run (``.ci/run``, empty HOME, 8 cores, commit 9b3818a, 1824 s) gave the tt figures of the
+table and the reference's rows (``ref``: start-up 13.7 / 12.0 us at tt, 5.5 / 3.8 at
+ss_cold, 20.3 / 19.5 at ff_hot, 0 / 70 C; loop gain 0.364, 0.369, 0.361). The same at tt with a 0.2 us step limit (``--at tmax=0.2u``,
 once): the same codes (32, 48, 40, 44, 46, 47, frozen 47 at 15.625 ms), 99.50 uW, gain
 2.510, supply 0.745 uW, ratio 0.8403 after the freeze, v_drain_max 5.47 V, 137,064 time
 points. About 5.5 minutes of wall time at tt. The supply figure is the macro's transistors (0.737

@@ -78,25 +78,29 @@ repeats; doc/runs.rst):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls after the eighth flip (20.02 ms) | no figure: the run stalls after the first flip's early opening |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls during the eighth flip (20.02 ms) | no figure: the run crawls after early openings (7 ms in 30 minutes) |
 | harvest_gain: over flipping disabled (39.6 uW) | >= 2.2 | 2.51 | no figure | no figure |
 | supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.744 (0.737 transistors, 0.007 kf_ctrl's logic from the Liberty) | | |
 | rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 5.40 (residue comparator's tail); 5.62 | no figure | no figure |
 | harvest_stretch | >= 80 uW | 99.5 (met) | | |
 | project row harvest_frozen_ratio: the first flip after the freeze | >= 0.75 | 0.840 (code 47 frozen, 2.15 us) | no figure | no figure |
-| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | 6 (frozen at 36) | no figure |
+| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | no figure (the log shows 32, 48, 40, 36, 38, 37, frozen 36 after six flips) | no figure |
 | time points (budget 40,000; start-up 2,000; a flip 1,500) | | 24,905; 1,510; 570 | | |
 
 At tt the run takes about 5.5 minutes of wall time on a loaded 8-core machine. The margins at
-tt: harvest 66%, gain 14%, supply 88%, gate rating 0.10 V. CI_LINE
+tt: harvest 66%, gain 14%, supply 88%, gate rating 0.10 V.
+The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit 9b3818a) ended `SIGNOFF
+OPEN` in 1824 s: harvest_typical, supply_power, ref_startup and ref_loop_gain met, with the
+tt figures above; every other row listed in `signoff/pending` (at ss_cold the harvest run
+stalled at 20 ms, at ff_hot it had reached 7 ms when its 30 minutes ran out).
 
 | row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
 | pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.739 | 1.045 | 0.510 | make oneshot, nominal |
 | pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.159 | 7.412 | 3.460 | make oneshot, nominal |
 | pulse_monotonic: smallest step | >= 0 ns | 8.68 | 16.46 | 3.07 | make oneshot, nominal |
-| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI (an earlier run) |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI (an earlier run) |
+| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
 | flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |
 | search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
 | model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
@@ -106,9 +110,12 @@ time points a pulse, against the next step's budget of 80); the mismatch samples
 been run with its present cell.
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
-and at one ten times smaller; doc/runs.rst): the conduction onset after a flip
-(`onset`) gives the same times and states at 2 and 0.2 us; the flip path from the zero
-crossing (`flipev`) and the supply ramp (`startup`) are listed with what still differs.
+and at one ten times smaller; doc/runs.rst): the conduction onset after a flip (`onset`),
+the flip path from the zero crossing (`flipev`: width 1.3316 us at both, ratio 0.2879 and
+0.2880) and the supply ramp (`startup`, three corners: the switches stay off) give the same
+results at 2 and 0.2 us. The whole harvest at tt with a 0.2 us step limit (once, 137,064
+time points) gave the same codes, 99.50 uW and ratio 0.840. Open: the residue comparator's
+decisions near zero current at single flips (doc/notes/residue-common-mode-decision.rst).
 
 ## Layout of the repository
 

@@ -8,7 +8,7 @@ Seen
   - ss_cold: the search runs (32, 48, 40, 36, 38, 37, frozen 36 after six flips at
     15.625 ms), flip 7 ends at 17.526 ms, and the run then stalls at the eighth zero
     crossing: scratch copies of the deck saved from 19.998 ms on reached 20.0236 ms in about
-    5 minutes, with ZC_P still low (VHAR_P at +3 mV, just under its +1.76 mV rise plus the
+    5 minutes, with ZC_P still low (VHAR_P at +3 mV, past its +1.76 mV threshold, within the
     comparator's delay), TRIG, FLIP, FLIP_G, G and S quiet and steps of 0.1-2 us; a copy
     stopped at 20.0240 ms did not finish in 11 CPU minutes. So the step collapses within
     0.4 us of ZC_P's rise, before the flip. The same event at flips 2, 4 and 6 (the same

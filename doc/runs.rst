@@ -135,8 +135,8 @@ ss_cold     --        --        --     --       36 (32,    6      --      --    
 ff_hot      --        --        --     --       --         --     --      --       --       --
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 
-At ss_cold the run calibrates (code 36 frozen after six flips) and stalls during the
-eighth flip (20.02 ms); at ff_hot the step stays small after the first flip's early opening
+At ss_cold the run calibrates (code 36 frozen after six flips) and stalls at the eighth
+zero crossing (20.024 ms, doc/notes/harvest-corner-stalls.rst); at ff_hot the step stays small after the first flip's early opening
 (code 32 gives 0.87 us there): 7 ms after 30 minutes in the clean-clone CI run (codes 32,
 48, 56). Neither finishes in the bench's 30 minutes (signoff/pending). The clean-clone CI
 run (``.ci/run``, empty HOME, 8 cores, commit 9b3818a, 1824 s) gave the tt figures of the

@@ -78,7 +78,7 @@ repeats; doc/runs.rst):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls during the eighth flip (20.02 ms) | no figure: the run crawls after early openings (7 ms in 30 minutes) |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls at the eighth zero crossing (20.024 ms) | no figure: the run crawls after early openings (7 ms in 30 minutes) |
 | harvest_gain: over flipping disabled (39.6 uW) | >= 2.2 | 2.51 | no figure | no figure |
 | supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.744 (0.737 transistors, 0.007 kf_ctrl's logic from the Liberty) | | |
 | rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 5.40 (residue comparator's tail); 5.62 | no figure | no figure |

@@ -39,43 +39,20 @@
 .param ph = {360*ftone*tfl + 90*(1 + dir)}
 
 .include top/kimflip.spice
+.include benches/cosim/kf_ctrl_standin.inc
 
 * ---- the stand-in for kf_ctrl: the ports of the XCT line of top/kimflip.spice
 .subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS
-* inputs: one logic input each, and 5 fF of wire
-XLCK CLK VSS VSS VDD VDD LCK sky130_fd_sc_hd__inv_1
-XLRS RST_N VSS VSS VDD VDD LRS sky130_fd_sc_hd__inv_1
-XLRD READY VSS VSS VDD VDD LRD sky130_fd_sc_hd__inv_1
-XLZP ZC_P VSS VSS VDD VDD LZP sky130_fd_sc_hd__inv_1
-XLZN ZC_N VSS VSS VDD VDD LZN sky130_fd_sc_hd__inv_1
-XLFL FLIP VSS VSS VDD VDD LFL sky130_fd_sc_hd__inv_1
-XLRE RES VSS VSS VDD VDD LRE sky130_fd_sc_hd__inv_1
-CLCK CLK VSS 5f
-CLRS RST_N VSS 5f
-CLRD READY VSS 5f
-CLZP ZC_P VSS 5f
-CLZN ZC_N VSS 5f
-CLFL FLIP VSS 5f
-CLRE RES VSS 5f
-* outputs: the state between flips after the freeze at code 32, each from a source
-VD0 SD0 VSS 0
-VD1 SD1 VSS 0
-VD2 SD2 VSS 0
-VD3 SD3 VSS 0
-VD4 SD4 VSS 0
-VD5 SD5 VSS {vdd}
+* inputs loaded, DELAY at code 32 (benches/cosim/kf_ctrl_standin.inc); the state between
+* flips after the freeze
+XL  CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
+XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode=32
 VCD SCD VSS {vdd}
 VAR SAR VSS 0
 * KILL high for the first 10 us: a pulse of the one-shot from its operating-point state (its
 * flip-flop is not set by the operating point) ends without reaching the flip switches
 VKL SKL VSS pwl(0 {vdd} 10u {vdd} 10.01u 0)
-XO0 SD0 VSS VSS VDD VDD DELAY0 sky130_fd_sc_hd__buf_1
-XO1 SD1 VSS VSS VDD VDD DELAY1 sky130_fd_sc_hd__buf_1
-XO2 SD2 VSS VSS VDD VDD DELAY2 sky130_fd_sc_hd__buf_1
-XO3 SD3 VSS VSS VDD VDD DELAY3 sky130_fd_sc_hd__buf_1
-XO4 SD4 VSS VSS VDD VDD DELAY4 sky130_fd_sc_hd__buf_1
-XO5 SD5 VSS VSS VDD VDD DELAY5 sky130_fd_sc_hd__buf_1
 XOC SCD VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
 XOA SAR VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
 XOK SKL VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1

@@ -25,42 +25,19 @@
 .param ftone = 200
 
 .include top/kimflip.spice
+.include benches/cosim/kf_ctrl_standin.inc
 
 * ---- stand-in for kf_ctrl: fixed outputs through kit buffers, loaded inputs
 .subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS
-VS0 S0 VSS {vdd*(code - 2*floor(code/2))}
-VS1 S1 VSS {vdd*(floor(code/2) - 2*floor(code/4))}
-VS2 S2 VSS {vdd*(floor(code/4) - 2*floor(code/8))}
-VS3 S3 VSS {vdd*(floor(code/8) - 2*floor(code/16))}
-VS4 S4 VSS {vdd*(floor(code/16) - 2*floor(code/32))}
-VS5 S5 VSS {vdd*(floor(code/32) - 2*floor(code/64))}
+XL  CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
+XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode={code}
 VSC SC VSS 0
 VSA SA VSS {vdd*armed}
 VSK SK VSS 0
-XO0 S0 VSS VSS VDD VDD DELAY0 sky130_fd_sc_hd__buf_1
-XO1 S1 VSS VSS VDD VDD DELAY1 sky130_fd_sc_hd__buf_1
-XO2 S2 VSS VSS VDD VDD DELAY2 sky130_fd_sc_hd__buf_1
-XO3 S3 VSS VSS VDD VDD DELAY3 sky130_fd_sc_hd__buf_1
-XO4 S4 VSS VSS VDD VDD DELAY4 sky130_fd_sc_hd__buf_1
-XO5 S5 VSS VSS VDD VDD DELAY5 sky130_fd_sc_hd__buf_1
 XOC SC VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
 XOA SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
 XOK SK VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1
-XI1 CLK VSS VSS VDD VDD NI1 sky130_fd_sc_hd__inv_1
-XI2 RST_N VSS VSS VDD VDD NI2 sky130_fd_sc_hd__inv_1
-XI3 READY VSS VSS VDD VDD NI3 sky130_fd_sc_hd__inv_1
-XI4 ZC_P VSS VSS VDD VDD NI4 sky130_fd_sc_hd__inv_1
-XI5 ZC_N VSS VSS VDD VDD NI5 sky130_fd_sc_hd__inv_1
-XI6 FLIP VSS VSS VDD VDD NI6 sky130_fd_sc_hd__inv_1
-XI7 RES VSS VSS VDD VDD NI7 sky130_fd_sc_hd__inv_1
-CI1 CLK VSS 5f
-CI2 RST_N VSS 5f
-CI3 READY VSS 5f
-CI4 ZC_P VSS 5f
-CI5 ZC_N VSS 5f
-CI6 FLIP VSS 5f
-CI7 RES VSS 5f
 .ends kf_ctrl
 
 XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip

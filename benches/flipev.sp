@@ -93,6 +93,9 @@ VEN ENS 0 {vdd}
 REN ENS FLIP_EN 100
 
 * the reference's running state (not its zero-current one nor the kit resistor's false one)
+* the one-shot's run and arm nodes are held by keepers, so an operating point taken at full
+* supply can leave them anywhere: idle and armed, as its power-up from zero leaves them
+.nodeset v(xk.xos.q)=0 v(xk.xos.a)={vdd}
 .nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
 .nodeset v(xk.ibos)=0.7
 * the states the half period left: VBF at +VRECT on CP (the operating point leaves CP's charge

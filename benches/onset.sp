@@ -93,6 +93,9 @@ REN ENS FLIP_EN 100
 .ic v(VHAR_P)={vp0} v(VHAR_N)={vn0} v(LX)={vp0} v(LXI)={vp0} v(VRECT)=3.0
 .ic v(xk.xzc.xcp.o2)={vdd} v(xk.xzc.xcn.o2)={vdd}
 * the reference's running state (not its zero-current one nor the kit resistor's false one)
+* the one-shot's run and arm nodes are held by keepers, so an operating point taken at full
+* supply can leave them anywhere: idle and armed, as its power-up from zero leaves them
+.nodeset v(xk.xos.q)=0 v(xk.xos.a)={vdd}
 .nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
 + v(xk.ibos)=0.7
 

@@ -168,9 +168,9 @@ at one ten times smaller. tt unless said.
 =================================== ====================================== ====================================== ==========
 bench                               at 2 us                                at 0.2 us                              agree
 =================================== ====================================== ====================================== ==========
-``onset`` (conduction after a       VHAR_N at VRECT 382.52 us, ZC_P falls  382.60 us, 606.83 us, 54.56 uA, states yes
-flip from state A)                  606.78 us, sink 54.55 uA, states       0/1/1; 7,721 points, 28 CPU s
-                                    0/1/1; 1,053 points, 11 CPU s
+``onset`` (conduction after a       VHAR_N at VRECT 382.68 us, ZC_P falls  382.77 us, 608.31 us, 54.55 uA, states yes
+flip from state A)                  608.29 us, sink 54.54 uA, states       0/1/1; 7,751 points
+                                    0/1/1; 1,013 points
 ``onset``, from state B (once)      382.91 us, ZC_N falls 599.55 us,       not run                                --
                                     states 1/0/1; 1,002 points
 ``flipev`` (code 32, the flip path  width 1.3316 us, ratio 0.2879, RES 1,  width 1.3316 us, ratio 0.2880, RES 1,  yes
@@ -182,6 +182,11 @@ from the zero crossing)             no FWD after it; 1,647 points around   the s
 ``startup``, ff_hot                 0.013 V, off, READY 19.97 us; 942      0.013 V, off, READY 19.81 us; 1,324    yes
 =================================== ====================================== ====================================== ==========
 
+The onset figures are with the cells of this page; an earlier cell set gave 382.52 /
+606.78 us. Without the ``.nodeset`` of the one-shot's keeper-held run and arm nodes, the
+operating point at full supply left the run node set and the one-shot fired 10 us into the
+onset bench (FLIP_G to 1.8 V, ZC_P falling at 1263 us): both the onset and the flip-path
+benches now set those nodes idle and armed, as the power-up from zero leaves them.
 The flip-path bench's logic stand-in clears ARMED at FLIP through an XSPICE flip-flop, so
 that deck too runs with trtol 1 (trapezoidal). Before its fixes: with the pulsed latch in
 the flip switch the operating point left the latch half set and the switches never closed

@@ -14,9 +14,11 @@
 * into a sky130_fd_sc_hd__and2_1 with the deck parameter armed, the way the co-simulated
 * logic meets the macro. (A latch of two sky130_fd_sc_hd__nor2_1 flipped by itself within one
 * 7 ns step at the 2 us step limit, both inputs low: doc/notes/ctrl-spice-timestep.rst.)
-* The run starts tlead before the piezo current's zero crossing (IP's phase), in state A:
-* VHAR_P at VRECT through P1 and S_OUT, VHAR_N at VSS through N2, from the operating point
-* with the reference running (.nodeset, as the one-shot bench) and ZC_N low (forward current).
+* The run starts tlead before the piezo current's zero crossing (IP's phase), in state A
+* (dir = 1): VHAR_P at VRECT through P1 and S_OUT, VHAR_N at VSS through N2, from the
+* operating point with the reference running (.nodeset, as the one-shot bench) and ZC_N low
+* (forward current); dir = -1 starts from state B, the mirror image (VHAR_N at VRECT, ZC_P
+* low), and the flip swings VBF from -VRECT to positive.
 * Printed: ratio (|VBF| 1 us after FLIP falls over |VBF| at FLIP's rise), width_us (FLIP at
 * VDD/2), res, zc_p, zc_n, fwd (logic states 1 us after the flip), vbf_before, vbf_after,
 * t_flip_us (FLIP's rise), pts_flip (time points from 1 us before FLIP rises to 2 us after it
@@ -29,10 +31,11 @@
 * net charge into VS), post_us (the window), pts_post (its time points).
 * Deck parameters: tmax, the step limit (`--at tmax=2u,0.2u`: 2 us is the whole-macro
 * benches'); code, the one-shot's DELAY (`--at code=28`: an opening early like the
-* calibration's first flips).
+* calibration's first flips); dir, the flip's direction (`--at dir=-1`: from state B).
 
 .param tmax = 2u
 .param code = 32
+.param dir = 1
 .param armed = 1
 .param tlead = 60u
 .param tstop = 180u
@@ -66,7 +69,7 @@ XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD k
 
 * ---- the harvester: IP reverses tlead into the run (the end of the half period that held
 * state A), in parallel with 10 nF and 1 Mohm
-IP VHAR_N VHAR_P sin(0 {ip} {ftone} 0 0 {180 - 360*ftone*tlead})
+IP VHAR_N VHAR_P sin(0 {ip} {ftone} 0 0 {180 - 360*ftone*tlead + 90*(1 - dir)})
 CP VHAR_P VHAR_N 10n
 RP VHAR_P VHAR_N 1meg
 * ---- the inductor off the core: 47 uH, 3.4 ohm, 1 pF at LX
@@ -98,11 +101,23 @@ REN ENS FLIP_EN 100
 .nodeset v(xk.xos.q)=0 v(xk.xos.a)={vdd}
 .nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
 .nodeset v(xk.ibos)=0.7
-* the states the half period left: VBF at +VRECT on CP (the operating point leaves CP's charge
-* open: the bridge with S_OUT closed holds either sign), no inductor current, and VHAR_N's
-* comparator in its forward state (ZC_N low, its second stage O2 low): near the crossing
-* VHAR_N sits a few mV below VSS, inside the comparator's hysteresis (+2 / -15 mV)
-.ic v(xk.xzc.xcn.o2)=0 v(xk.xzc.xcn.o3)={vdd} v(xk.zc_n)=0 v(vhar_p)=3.0 v(vhar_n)=0 v(lx)=3.0 v(lxi)=3.0
+* the states the half period left (state A, dir = 1): VBF at +VRECT on CP (the operating point
+* leaves CP's charge open: the bridge with S_OUT closed holds either sign), no inductor
+* current, VHAR_N's comparator in its forward state (ZC_N low, its second stage O2 low): near
+* the crossing VHAR_N sits a few mV below VSS, inside the comparator's hysteresis (+2 / -15 mV),
+* and VHAR_P's in its reverse state, where its qualifier holds it (VHAR_N low); dir = -1 the
+* mirror image. LX follows VHAR_P through the inductor.
+.param vp0 = {1.5*(1 + dir)}
+.param vn0 = {1.5*(1 - dir)}
+.ic v(vhar_p)={vp0} v(vhar_n)={vn0} v(lx)={vp0} v(lxi)={vp0}
+.ic v(xk.xzc.xcn.o2)={vdd*(1 - dir)/2} v(xk.xzc.xcn.o3)={vdd*(1 + dir)/2} v(xk.zc_n)={vdd*(1 - dir)/2}
+.ic v(xk.xzc.xcp.o2)={vdd*(1 + dir)/2} v(xk.xzc.xcp.o3)={vdd*(1 - dir)/2} v(xk.zc_p)={vdd*(1 + dir)/2}
+
+* integration as in the whole-macro benches (benches/fixture.inc): Gear, trtol 7. With the
+* trapezoidal rule and the trtol of 1 that ngspice sets for decks with XSPICE devices, the
+* flip from state B cost 3,943 time points (tt, code 32), the common mode of VHAR_P,
+* VHAR_N, LX and S alternating at every step; with Gear, 534
+.option method=gear xtrtol=7
 
 .csparam tmax = {tmax}
 .csparam tstopc = {tstop}

@@ -20,9 +20,10 @@
 * tt 9.9 / 16.9 us against 9.4 / 17.0; without a limit the solver's own steps on the 1 ms
 * ramp misread them by up to 2.5 us).
 .param tmax = 0.5u
-XZ1 INP HI3 ZC_P1 ZC_N1 IBZ1 VDD 0 kf_zcd
-XZ2 HI3 INN ZC_P2 ZC_N2 IBZ2 VDD 0 kf_zcd
-XZ3 INP3 LO5 ZC_P3 ZC_N3 IBZ3 VDD 0 kf_zcd
+* every instance's FLIP input (the fifth pin) is held low: no flip in this bench
+XZ1 INP HI3 ZC_P1 ZC_N1 0 IBZ1 VDD 0 kf_zcd
+XZ2 HI3 INN ZC_P2 ZC_N2 0 IBZ2 VDD 0 kf_zcd
+XZ3 INP3 LO5 ZC_P3 ZC_N3 0 IBZ3 VDD 0 kf_zcd
 VDD VDD 0 {vdd}
 IBZ1 IBZ1 0 20n
 IBZ2 IBZ2 0 20n
@@ -42,10 +43,10 @@ XL2 ZC_P2 ZC_N2 0 0 VDD VDD F2 sky130_fd_sc_hd__nand2_1
 XL3 ZC_P3 ZC_N3 0 0 VDD VDD F3 sky130_fd_sc_hd__nand2_1
 * ---- qualifier and overload
 VDD2 VDD2 0 {vdd}
-XZ4 INP4 LO10 ZC_P4 ZC_N4 IBZ4 VDD2 0 kf_zcd
-XZ5 FW5 QR5 ZC_P5 ZC_N5 IBZ5 VDD2 0 kf_zcd
-XZ6 FW6 QS6 ZC_P6 ZC_N6 IBZ6 VDD2 0 kf_zcd
-XZ7 OVP OVN ZC_P7 ZC_N7 IBZ7 VDD2 0 kf_zcd
+XZ4 INP4 LO10 ZC_P4 ZC_N4 0 IBZ4 VDD2 0 kf_zcd
+XZ5 FW5 QR5 ZC_P5 ZC_N5 0 IBZ5 VDD2 0 kf_zcd
+XZ6 FW6 QS6 ZC_P6 ZC_N6 0 IBZ6 VDD2 0 kf_zcd
+XZ7 OVP OVN ZC_P7 ZC_N7 0 IBZ7 VDD2 0 kf_zcd
 IBZ4 IBZ4 0 20n
 IBZ5 IBZ5 0 20n
 IBZ6 IBZ6 0 20n

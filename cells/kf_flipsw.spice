@@ -54,13 +54,22 @@ XM2 VNI G S S sky130_fd_pr__nfet_g5v0d10v5 w=50 l=0.5 m=30 ad=14.5 as=14.5 pd=10
 * metal 3/4 straps about 300 um long, 0.2 ohm a side; S between the arrays is shared metal.
 RWLX LX LXI 0.2
 RWVN VHAR_N VNI 0.2
+* Deep n-well junctions: the kit's junction parameters (sky130_fd_pr__model__parasitic__
+* diode_pw2dn and _ps2dn: area and sidewall capacitance with their corner factors, grading,
+* saturation currents, breakdown) in the two models at the end of this cell, without the
+* kit cells' series resistance of 900e-12 ohm per unit area: with it the cells' current in
+* this ngspice build is quantised (a ramp from -4 to 0 V over 1 us read -0.98 nA, then 0,
+* where the junction's 1.15-1.86 pF carry 4.6-7.4 uA), and that noise held the whole
+* macro's step at 3 ns after a clock edge (doc/notes/flipsw-dnw-diode-noise.rst). The
+* junctions are reverse biased in every state (S, BB <= VRECT + 0.7 V < VHIGH; VSS <
+* VHIGH); their role is their capacitance and leakage.
 * S p-well / deep n-well junction (anode p-well, cathode DNW on VHIGH): estimated well area
 * 2 x (30 fingers x 2 um pitch x 52 um) plus MBS and the tie, about 7000 um2, perimeter 400 um.
-XDPW S VHIGH sky130_fd_pr__model__parasitic__diode_pw2dn area=7000 perim=400
+DDPW S VHIGH kf_pw2dn area=7000 pj=400
 * BB p-well (floating driver's NMOS) in the same deep n-well: about 200 um2
-XDPWB BB VHIGH sky130_fd_pr__model__parasitic__diode_pw2dn area=200 perim=60
+DDPWB BB VHIGH kf_pw2dn area=200 pj=60
 * deep n-well / substrate (anode VSS, cathode DNW): estimated 9000 um2, perimeter 420 um
-XDSDN VSS VHIGH sky130_fd_pr__model__parasitic__diode_ps2dn area=9000 perim=420
+DDSDN VSS VHIGH kf_ps2dn area=9000 pj=420
 * S's lower clamp: an n+ diffusion on S in the substrate (a gate-off NMOS, drain on S, 20 um2
 * of junction) that conducts once S falls 0.6 V below VSS. Without it the ringing of the
 * drains after an early opening pumped the floating S (and G with it) down to -10 V through
@@ -149,9 +158,18 @@ XGN G N4 S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps
 
 * ================= level crossing VSS -> floating (command current sink) =================
 * Switch (gate D1, VDD level) W/L 0.42/4: 2-7 uA over the corners, under a cascode whose
-* gate is VHIGH: the cascode's drain follows INS up to BT (<= 9 V), its Vgd stays within 5.5 V.
+* gate is VCG, a diode drop below VHIGH: the cascode's drain follows INS up to BT (<= 9 V),
+* its Vgd stays within 5.5 V.
 XMSS1 YS D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
-XMSS2 INS VHIGH YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+XMSS2 INS VCG YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* VCG: VHIGH through a p+/n-well junction (a gate-off PMOS, as XDCH) onto 0.2 pF of MIM; it
+* carries only the node's leakage, so VCG sits 0.2-0.5 V below VHIGH. With the gate on VHIGH
+* itself the cascode's gate-to-body voltage was VHIGH, 5.5 V at ff_hot, no margin at all:
+* the harvest bench read 5.5036 V where the 2 us step limit let VHIGH overshoot the end of
+* its ramp by 3.6 mV (doc/notes/residue-gate-ratings-ff.rst). The gate's coupling to INS
+* (about 2 fF against 0.2 pF) lifts VCG by at most 50 mV.
+XDCG VHIGH VCG VCG VCG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=5 as=0.29 pd=10 ps=2.58 nrd=0.29 nrs=0.29
+XCCG VCG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ================= command logic (VDD, sky130_fd_sc_hd) =================
 * one delay stage: an hd inverter (FB = not FLIP_G), a g5v0d10v5 inverter (PMOS W/L 1/0.5,
@@ -194,16 +212,21 @@ XNB DL FB VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2b_1
 * quantised currents (steps of about 0.1-1.5 mA) and stall the transient in this ngspice
 * build (doc/notes/flipsw-kit-diodes.rst), while the MOS junction model is the same
 * junction and converges. Drain junction 2500 um2 each, 5.7 x the switch's drain junction
-* (30 x 14.5 = 435 um2), perimeter 400 um (long fingers, low series resistance); w 200 um
-* of gate gives the clamp a channel path too once the pad passes the rail by a threshold.
-* Each sits in its own guard ring (p+ ring to VSS around the n-type clamps, n+ ring to
-* VRECT around the p-type ones) so that injected carriers stay local.
-XCLN1 LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
-XCLP1 LX VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
-XCLN2 VHAR_P VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
-XCLP2 VHAR_P VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
-XCLN3 VHAR_N VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
-XCLP3 VHAR_N VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 ad=2500 as=58 pd=400 ps=400.58 nrd=0.0015 nrs=0.0015
+* (30 x 14.5 = 435 um2), perimeter 400 um; w 200 um of gate gives the clamp a channel path
+* too once the pad passes the rail by a threshold. Drawn as 20 fingers of 10 um (m=20), each
+* with its own body contact: the kit's model puts a fixed 50 ohm body network behind every
+* device's junctions whatever its size, so one 200 um device clamped 40 mA through about
+* 50 ohm (VHAR_N at -1.1 V, LX at VRECT + 1.8 V after an early opening at ff_hot) and the
+* floating S, caught between two such junctions, held the step at 20 ps; 20 fingers give
+* 2.5 ohm (doc/notes/flipsw-clamp-body-resistance.rst). Each sits in its own guard ring
+* (p+ ring to VSS around the n-type clamps, n+ ring to VRECT around the p-type ones) so that
+* injected carriers stay local.
+XCLN1 LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
+XCLP1 LX VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
+XCLN2 VHAR_P VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
+XCLP2 VHAR_P VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
+XCLN3 VHAR_N VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
+XCLP3 VHAR_N VRECT VRECT VRECT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 m=20 ad=125 as=2.9 pd=20 ps=20.58 nrd=0.029 nrs=0.029
 
 * ================= LX snubber =================
 * 3.5 kohm in series with 15 pF (2 x 61 um x 61 um MIM): against LX's few pF on 47 uH (Z
@@ -216,4 +239,19 @@ XCSN1 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 XCSN2 SN VSS sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 * estimated wire load of LX (pad, strap and clamp wiring)
 CWLX LX VSS 0.5p
+* ================= deep n-well junction models =================
+* the kit's pw2dn and ps2dn junctions (areas in um2, perimeters in um, as the kit's cells
+* take them), series resistance and high-injection knee left out (see DDPW above)
+.model kf_pw2dn d level=3 tlevc=1 area=1e12
++ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=1.4693e-017 jsw=7.41e-018 n=1.0791 bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
++ eg=1.17 xti=3.0 tref=30
+.model kf_ps2dn d level=3 tlevc=1 area=1e12
++ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
++ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
++ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
++ js=6.1049e-017 jsw=8.1115e-016 n=1.0791 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
++ eg=1.17 xti=1.0 tref=30
 .ends kf_flipsw

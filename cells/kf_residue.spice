@@ -10,7 +10,7 @@
 * through the VDD -> VHC level shifter -> the latch regenerates within a few ns -> the VDD
 * SR latch takes O1/O2. The flip switches open 10-20 ns after the same edge, so the decision
 * is made while they still conduct. Outside the window the comparator is in reset: tail
-* open, outputs and the pair's drains at VSS; no static current anywhere.
+* open, outputs, the pair's drains and its tail node CS at VSS; no static current anywhere.
 *
 * Supply: VHC, VHIGH through a p+/n-well diode with 2 pF (MIM): about 0.2-0.4 V below VHIGH.
 * After a decision the tail node CS rises to VHC while the inputs may sit at -0.06 V (VHAR_N
@@ -52,6 +52,12 @@ XLN1 TG EV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 XLN2 TGB EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 XLP1 TG TGB VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XLP2 TGB TG VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* TGB's load, MIM 3 x 3 um (about 20 fF): as the strobe's window opens TG falls by VHC in
+* 0.3 ns and EVB by VDD, and through XLP2's and XLN2's gate-drain capacitance they pulled
+* TGB to -0.5 V, XLN2's drain junction catching it, so XLP1 saw VHC + 0.5 = 5.72 V from gate
+* to source at ff_hot (harvest bench, first flip); with 20 fF the dip is a fifth of that
+* (doc/notes/residue-gate-ratings-ff.rst)
+XCTB TGB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- StrongARM core on VHC
 * tail: W/L 20/0.5, about 1.5 mA into the pair at the start of a decision
@@ -69,6 +75,15 @@ XMR1 O1 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XMR2 O2 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMR3 P1 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMR4 P2 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* and the tail node CS, the pair's n-well, to VSS: left floating in reset, CS followed the
+* inputs' fall at each flip's closing (LX by 2.4 V in 1 ns) down to -0.63 V, where the
+* pair's drain junctions caught it, and the tail device XMT saw VHC + 0.63 = 5.86 V from gate
+* to drain at ff_hot. Held at VSS, its largest gate voltage is VHC (5.23 V at ff_hot) and the
+* pair's |Vgb| at most VRECT + 0.7 V; the tail lifts CS to its working level within about
+* 0.5 ns of the window's start. W 10 um: the closing's edge couples about 0.3 mA into CS
+* through the pair's gates (W 1 um let CS dip to -0.41 V, W 4 um to -0.28 V, XMT's gate to
+* drain then 5.506 V at ff_hot; doc/notes/residue-gate-ratings-ff.rst)
+XMR5 CS EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
 
 * ---- shift down to VDD and hold: VDD inverters of g5v0d10v5 whose gates swing 0/VHC
 * (the PMOS stays off with its gate above VDD), then an SR latch of two hd NAND gates.

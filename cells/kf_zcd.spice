@@ -28,25 +28,36 @@
 * hold is taken within 0.2-1.1 us of the other terminal's fall (3 V/us, as in a flip) and let
 * go 15-21 us after it has risen, so that the other terminal's overshoot at a flip's end does
 * not let go of it while the flip's undershoot is still in the first stage.
+* Held during a flip: while FLIP is high both comparators are held in their reverse state the
+* same way (the hold node OHB pulled to VDD), and let go 15-21 us after FLIP falls. At a flip
+* from state B the closing takes 50-60 pC from the ring's common mode into LX's capacitance
+* and snubber, VHAR_P sits 0.3-0.8 V below VSS for the flip's 2 us with the low side feeding
+* it, and VHAR_N is high, so the qualifier does not hold ZC_P: whether ZC_P then read forward
+* (and FWD closed S_OUT at the flip's end) depended on the step limit (flipev, tt, state B:
+* FWD high for 0.31 us after the flip at 2 us, not at 0.2 us;
+* doc/notes/zcd-flip-common-mode.rst). No forward reading means anything during a flip.
 * Bias: kf_ref sinks about 20 nA from IBZ; MB takes it as a diode to VDD and mirrors it:
 * tail 50 nA (x2.5), second stage 20 nA (x1) for each comparator, and a 6 nA NMOS bias VBN
 * for the input clamps and the qualifiers: about 100 nA for the pair with the output
 * inverters idle (the zcd bench), within 150 nA.
-.subckt kf_zcd VHAR_P VHAR_N ZC_P ZC_N IBZ VDD VSS
+.subckt kf_zcd VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS
+* FLIPB = not FLIP for the holds' pull-ups (minimum devices; FLIP's load about 2 fF)
+XFIP FLIPB FLIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+XFIN FLIPB FLIP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * bias diode: long channel for a stable mirror at 20 nA
 XMB IBZ IBZ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 * NMOS bias VBN for the input clamps and the qualifiers: about 6 nA (a minimum-width l = 20
 * copy of the bias) into a diode of the clamps' and sinks' own size, so each copy carries 6 nA
 XMBC VBN IBZ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMDC VBN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
-XCP VHAR_P VHAR_N ZC_P IBZ VBN VDD VSS kf_zcd_half
-XCN VHAR_N VHAR_P ZC_N IBZ VBN VDD VSS kf_zcd_half
+XCP VHAR_P VHAR_N ZC_P FLIPB IBZ VBN VDD VSS kf_zcd_half
+XCN VHAR_N VHAR_P ZC_N FLIPB IBZ VBN VDD VSS kf_zcd_half
 * estimated wire load of the bias line to both halves
 CWB IBZ VSS 20f
 .ends kf_zcd
 
 * One comparator with its hysteresis (both comparators are identical).
-.subckt kf_zcd_half IN OTHER ZC BIASP VBN VDD VSS
+.subckt kf_zcd_half IN OTHER ZC FLIPB BIASP VBN VDD VSS
 * input path: 230 kohm of high_po (w 0.35, l 233: 2.3e5 ohm at tt) limits the clamp's current
 * to 4 uA with VHAR_x at -1.2 V and 2 uA at -0.7 V
 XRG IN GR VSS sky130_fd_pr__res_high_po_0p35 l=233
@@ -91,6 +102,9 @@ XQ2P OHB Q VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.
 XQ2N OHB Q QN VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XQ2S QN VBN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.15 nrs=0.15
 XCQ OHB VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* the hold during a flip: OHB to VDD while FLIPB is low; after FLIP falls OHB falls through
+* the same 6 nA sink, so the hold ends 15-21 us later (if Q is high by then)
+XQFP OHB FLIPB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * OHI = not OHB for MPF's gate: a starved inverter (long channels) because OHB falls slowly
 XQ3P OHI OHB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XQ3N OHI OHB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

@@ -173,9 +173,12 @@ flip from state A)                  608.29 us, sink 54.54 uA, states       0/1/1
                                     0/1/1; 1,013 points
 ``onset``, from state B (once)      382.91 us, ZC_N falls 599.55 us,       not run                                --
                                     states 1/0/1; 1,002 points
-``flipev`` (code 32, the flip path  width 1.3316 us, ratio 0.2879, RES 1,  width 1.3316 us, ratio 0.2880, RES 1,  yes
-from the zero crossing)             no FWD after it; 1,647 points around   the same states; 1,477 points around
-                                    the flip, 1,824 in all                 the flip, 2,386 in all
+``flipev`` (code 32, the flip path  width 1.3295 us, ratio 0.2791, RES 1,  width 1.3293 us, ratio 0.2785, RES 1,  yes
+from the zero crossing, state A)    no FWD after it; 390 points around the the same states; 417 points around the
+                                    flip, 527 in all                       flip, 1,320 in all
+``flipev --at dir=-1`` (code 32,    width 1.3308 us, ratio 0.2984, RES 0,  width 1.3303 us, ratio 0.2961, RES 0,  yes
+from state B)                       no FWD after it; 534 points around the the same states; 555 points around the
+                                    flip, 671 in all                       flip, 1,458 in all
 ``startup`` (supplies from 0 in     G-S at most 0.045 V, switches off at   0.045 V, off, READY 26.60 us;          yes
 10 us)                              the end, READY at 27.12 us; 603 points 1,008 points
 ``startup``, ss_cold                0.045 V, off, READY 36.68 us; 764      0.045 V, off, READY 35.98 us; 1,165    yes
@@ -187,8 +190,13 @@ The onset figures are with the cells of this page; an earlier cell set gave 382.
 operating point at full supply left the run node set and the one-shot fired 10 us into the
 onset bench (FLIP_G to 1.8 V, ZC_P falling at 1263 us): both the onset and the flip-path
 benches now set those nodes idle and armed, as the power-up from zero leaves them.
-The flip-path bench's logic stand-in clears ARMED at FLIP through an XSPICE flip-flop, so
-that deck too runs with trtol 1 (trapezoidal). Before its fixes: with the pulsed latch in
+The flip-path bench's logic stand-in clears ARMED at FLIP through an XSPICE flip-flop; the
+deck integrates as the whole-macro benches do (Gear, trtol 7). With the trapezoidal rule and
+the trtol of 1 that ngspice sets for XSPICE decks, the same cells gave ratio 0.2875 (state A,
+1,242 points around the flip) and 0.3039 (state B, 3,943 points: the common mode of VHAR_P,
+VHAR_N, LX and S alternating at every step). The flip-path figures above are with the
+clamps of doc/notes/flipsw-clamp-body-resistance.rst; before them (trapezoidal) state A gave
+width 1.3316 us, ratio 0.2879 / 0.2880 at 2 / 0.2 us, 1,647 / 1,477 points. Before its fixes: with the pulsed latch in
 the flip switch the operating point left the latch half set and the switches never closed
 (doc/notes/flipsw-pulsed-latch.rst); with the kit-gate latches in the one-shot the widths
 were 23 ns apart and the 0.2 us run's snubber node ran to -1522 V

@@ -10,7 +10,7 @@
 + DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 CAL_DONE
 
 XBR VHAR_P VHAR_N VRECT FWD VDD VSS kf_bridge
-XZC VHAR_P VHAR_N ZC_P ZC_N IBZ VDD VSS kf_zcd
+XZC VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS kf_zcd
 XOS TRIG DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 FLIP IBOS VDD VSS kf_oneshot
 XFS FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS kf_flipsw
 XRS FLIP LX VHAR_N RES VHIGH VDD VSS kf_residue

@@ -28,5 +28,7 @@ MOS devices whose drain junction is the same junction (n+/p-sub to VSS, p+/n-wel
 or to the bootstrap's n-well), with the same area and perimeter; the MOS junction model
 converges. The resistive tie is dropped: the driver's NMOS (XGN) ties G to S, and Cgs holds
 G at S while the bootstrap is still too low for the latch. The deep n-well parasitic
-diodes (pw2dn, ps2dn) stay kit cells: they did not disturb the run. The flip bench then ran
+diodes (pw2dn, ps2dn) stayed kit cells then: they did not disturb that run. They did later,
+after a clock edge at ff_hot, and are now junction models of their own with the kit's
+parameters (doc/notes/flipsw-dnw-diode-noise.rst). The flip bench then ran
 (flip bench at tt; the figures in flipsw-first-cut.rst).

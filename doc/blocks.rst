@@ -14,7 +14,7 @@ Port order of each subcircuit
 subcircuit    ports, in order                                                      supply
 ============= ==================================================================== =========================
 kf_bridge     VHAR_P VHAR_N VRECT FWD VDD VSS                                      VRECT (S_OUT driver)
-kf_zcd        VHAR_P VHAR_N ZC_P ZC_N IBZ VDD VSS                                  VDD
+kf_zcd        VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS                             VDD
 kf_oneshot    TRIG D0 D1 D2 D3 D4 D5 FLIP IBOS VDD VSS                             VDD
 kf_flipsw     FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS                          VHIGH
 kf_residue    STROBE LX VHAR_N RES VHIGH VDD VSS                                   VHIGH
@@ -39,7 +39,8 @@ Signals
   power-up is no edge. FLIP follows TRIG by about 10 ns at tt.
 - D0..D5 (VDD): DELAY[5:0]; the width grows with the code (the DAC takes ~DELAY).
 - FLIP (VDD, from kf_oneshot): the flip pulse. FLIP_G = FLIP and not KILL drives
-  kf_flipsw; FLIP itself is the residue comparator's STROBE.
+  kf_flipsw; FLIP itself is the residue comparator's STROBE, and holds both zero-crossing
+  comparators in their reverse state (ZC high) until 15-21 us after it falls.
 - STROBE (VDD, into kf_residue): the comparator decides at its falling edge and holds RES
   until the next falling edge.
 - RES (VDD, from kf_residue): 1 when V(LX) > V(VHAR_N) at the strobe, the sign of the

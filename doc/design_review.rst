@@ -154,11 +154,14 @@ one ten times smaller (``doc/runs.rst``).
        VDD is valid and its N1 is held to BB at low supply, so the switches stay off through
        the supply ramp (G-S at most 0.045 V at three corners and both step limits,
        doc/notes/startup-floating-driver.rst); the snubber's resistor is high_po
-       (doc/notes/flipsw-snubber-false-solution.rst). Open: the residue comparator's
-       decisions near zero current (doc/notes/residue-common-mode-decision.rst).
-     - ``make flip`` (five widths, trapezoidal: RES 1,1,1,0,0); the ``flipev`` and
-       ``startup`` event benches at 2 and 0.2 us (``doc/runs.rst``); the harvest bench
-       prints ``time_points``.
+       (doc/notes/flipsw-snubber-false-solution.rst). The residue comparator's decisions
+       near zero current: its tail node is now held in reset
+       (doc/notes/residue-common-mode-decision.rst). The flip-path bench integrates as the
+       whole macro does (Gear, trtol 7). Open: G-S during the supply ramp at 2 us reads a
+       positive overshoot that 0.2 us does not (doc/notes/startup-floating-driver.rst).
+     - ``make flip`` (five widths, trapezoidal: RES 1,1,0,0,0 at three corners); the
+       ``flipev`` and ``startup`` event benches at 2 and 0.2 us (``doc/runs.rst``); the
+       harvest bench prints ``time_points``.
    * - F3
      - With the one-shot present a time point cost about nine times more (one flip: 18 CPU s
        against 1.3 s without it).
@@ -194,7 +197,18 @@ one ten times smaller (``doc/runs.rst``).
        (doc/notes/onset-clock-edge-crawl.rst). With the integration settings of F2 the
        harvest at tt runs past every flip. Found on the way and fixed: after an early
        opening the zero-crossing comparator read a false forward current
-       (doc/notes/zcd-overload-false-forward.rst). Open: at ss_cold and ff_hot the harvest
-       still stalls after an opening (signoff/pending).
-     - The ``onset`` event bench at 2 and 0.2 us, both directions; the harvest bench runs
-       past every flip and prints its time points.
+       (doc/notes/zcd-overload-false-forward.rst). At ss_cold and ff_hot the harvest then
+       still stalled: in a flip from state B and after early openings, behind the kit
+       model's fixed 50 ohm body network of each one-device clamp (the clamps are now 20
+       fingers, doc/notes/flipsw-clamp-body-resistance.rst), and at ff_hot after a clock
+       edge, behind the quantised current of the kit's deep n-well diode cells (now
+       junctions of the kit's parameters without their series resistance,
+       doc/notes/flipsw-dnw-diode-noise.rst). Found by the runs that then finished and
+       fixed: gate ratings over 5.5 V at ff_hot (the residue comparator's floating tail
+       node, its level shifter's node, a cascode gate on VHIGH:
+       doc/notes/residue-gate-ratings-ff.rst), and a zero-crossing reading during a flip
+       from state B that the step limit decided (the comparators are now held during a
+       flip, doc/notes/zcd-flip-common-mode.rst).
+     - The ``onset`` event bench at 2 and 0.2 us, both directions; ``flipev`` in both
+       directions at 2 and 0.2 us; the harvest bench at tt, ss_cold and ff_hot in CI, each
+       run printing its time points (about 22,000).

@@ -76,22 +76,26 @@ Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra
 ---------------------------------------------------------------------------------------------
 
 Single flips from VBF = +3.0 V at five fixed widths (1.95, 2.05, 2.15, 2.25, 2.35 us),
-trapezoidal, the flip switch with its level-controlled driver and power-up holds:
+trapezoidal, the flip switch with its level-controlled driver, power-up holds and clamps of
+20 fingers, the residue comparator with its tail node held in reset:
 
 =========== ========================================= ============ =============== =========
 corner      flip ratio                                RES          opening after   energy
                                                                    the strobe      (nJ)
 =========== ========================================= ============ =============== =========
-tt          0.817, 0.843, 0.851, 0.833, 0.783         1,1,1,1,0    17.6-18.0 ns    0.23-0.25
-ss_cold     0.816, 0.841, 0.849, 0.832, 0.784         1,1,0,1,0    24.2-24.8 ns
-ff_hot      0.800, 0.822, 0.826, 0.806, 0.755         0,0,0,0,0    15.5-15.8 ns
+tt          0.823, 0.850, 0.858, 0.839, 0.784         1,1,0,0,0    17.6-17.8 ns    0.23-0.25
+ss_cold     0.820, 0.848, 0.858, 0.843, 0.793         1,1,0,0,0    24.0-24.5 ns    0.16-0.17
+ff_hot      0.822, 0.848, 0.855, 0.833, 0.776         1,1,0,0,0    15.4-15.8 ns    0.34-0.36
 =========== ========================================= ============ =============== =========
 
-RES should change sign between 2.15 and 2.25 us: it does not reliably
-(doc/notes/residue-common-mode-decision.rst, open). R(M1)+R(M2) 3.12 ohm with the 0.4 ohm of
-estimated wiring at tt; largest ``|Vgs|`` 4.65 V at tt, 5.23 V at ff_hot (VHIGH 5.5 V).
-Under Gear at this bench's steps the ratio at 2.15 us read 0.832 against 0.851 with the
-trapezoidal rule (doc/notes/flipsw-gear-flip-ratio.rst). Not run: R(M1)+R(M2) at ss, 70 C,
+RES changes sign between 2.05 and 2.15 us at every corner; the switch current at the
+opening of the 2.15 us flip is -0.27, +0.33 and -0.51 mA (tt, ss_cold, ff_hot; ss_cold reads
+late at +0.33 mA, about 1 mV at the inputs). Before the tail node's reset RES read
+1,1,1,1,0 / 1,1,0,1,0 / 0,0,0,0,0 (doc/notes/residue-common-mode-decision.rst).
+R(M1)+R(M2) 3.12 ohm with the 0.4 ohm of estimated wiring at tt (3.14 at ss_cold); largest
+``|Vgs|`` of the switches 4.76 V at tt, 5.33 V at ff_hot (VHIGH 5.5 V). Under Gear at this
+bench's steps the ratio at 2.15 us read 0.832 against 0.851 with the trapezoidal rule (an
+earlier cell, doc/notes/flipsw-gear-flip-ratio.rst). Not run: R(M1)+R(M2) at ss, 70 C,
 VHIGH 4.5 V; the residue comparator's offset with mismatch.
 
 Sweep (``make sweep``)
@@ -118,34 +122,44 @@ Harvest (CI bench ``harvest``)
 
 The whole macro with kf_ctrl co-simulated, Gear with trtol 7, the logic at a 10 ns time
 unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), the cells
-of this page:
+of this page (commit 22ed87d's cells), about 4 minutes of wall time a corner:
 
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 corner      p_flip    p_noflip  gain   supply   code       flips  ratio   v_gate   v_drain  time
             (uW)      (uW)             (uW)     (search)          frozen  max (V)  max (V)  points
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
-tt          99.49     39.63     2.511  0.744    47 (32,    6      0.840   5.396    5.618    24,905
+tt          100.22    39.66     2.527  0.746    47 (32,    6      0.857   4.956    5.347    22,082
                                                 48, 40,
                                                 44, 46,
                                                 47)
-ss_cold     --        --        --     --       36 (32,    6      --      --       --       --
+ss_cold     100.18    39.60     2.530  0.486    36 (32,    6      0.856   4.495    4.495    21,954
                                                 48, 40,
                                                 36, 38,
                                                 37)
-ff_hot      --        --        --     --       --         --     --      --       --       --
+ff_hot      100.08    39.66     2.524  1.226    56 (32,    6      0.856   5.439    6.492    22,660
+                                                48, 56,
+                                                60, 58,
+                                                57)
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 
-At ss_cold the run calibrates (code 36 frozen after six flips) and stalls at the eighth
-zero crossing (20.024 ms, doc/notes/harvest-corner-stalls.rst); at ff_hot the step stays small after the first flip's early opening
-(code 32 gives 0.87 us there): 7 ms after 30 minutes in the clean-clone CI run (codes 32,
-48, 56). Neither finishes in the bench's 30 minutes (signoff/pending). The clean-clone CI
-run (``.ci/run``, empty HOME, 8 cores, commit 9b3818a, 1824 s) gave the tt figures of the
-table and the reference's rows (``ref``: start-up 13.7 / 12.0 us at tt, 5.5 / 3.8 at
-ss_cold, 20.3 / 19.5 at ff_hot, 0 / 70 C; loop gain 0.364, 0.369, 0.361). The same at tt with a 0.2 us step limit (``--at tmax=0.2u``,
-once): the same codes (32, 48, 40, 44, 46, 47, frozen 47 at 15.625 ms), 99.50 uW, gain
-2.510, supply 0.745 uW, ratio 0.8403 after the freeze, v_drain_max 5.47 V, 137,064 time
-points. About 5.5 minutes of wall time at tt. The supply figure is the macro's transistors (0.737
-uW) plus kf_ctrl's logic from the Liberty (0.007 uW). Earlier runs on the way, tt:
+Time points of the start-up (first 15 us): 273, 226, 242; of the first flip after the
+freeze: 391, 429, 403 (budgets 2,000 and 1,500). The worst gate voltage is kf_ref's
+XMPI/XMNI at ff_hot (VHIGH less 0.06 V); the worst drain voltage kf_flipsw's XMSS1. The
+supply figure is the macro's transistors plus kf_ctrl's logic from the Liberty (0.007 uW).
+The same at tt with a 0.2 us step limit (``--at tmax=0.2u``, once, because the residue
+comparator's latch decides each code): the same codes (32, 48, 40, 44, 46,
+47, frozen 47 at 15.625 ms), 100.17 uW (100.22 at 2 us), gain 2.527, supply 0.747 uW, ratio
+0.8574 after the freeze (0.8575), v_gate_max 4.952 V, v_drain_max 5.352 V, 133,910 time
+points.
+
+Before (doc/notes/harvest-corner-stalls.rst): ss_cold calibrated to 36 and stalled in the
+eighth flip, ff_hot crawled after its early openings (7 ms in 30 minutes in CI), both
+behind the clamps' model body resistance and then, at ff_hot, the deep n-well diode cells;
+ff_hot then read rating_gate 5.86 V (doc/notes/residue-gate-ratings-ff.rst). With the
+residue comparator's tail held in reset but before the zero-crossing comparators' hold
+during a flip, tt froze 45 (ratio 0.830). At tt with the first landing's cells of this
+issue (24,905 time points): 99.49 uW, code 47, ratio 0.840; with a 0.2 us limit 99.50 uW,
+the same codes, 137,064 points. Earlier runs on the way, tt:
 
 - kf_ctrl as transistors (the first landing): not finished in 45 minutes at any corner.
 - Co-simulated, trapezoidal (trtol 1 from XSPICE): one flip at 2.52 ms, then the step held
@@ -168,22 +182,37 @@ at one ten times smaller. tt unless said.
 =================================== ====================================== ====================================== ==========
 bench                               at 2 us                                at 0.2 us                              agree
 =================================== ====================================== ====================================== ==========
-``onset`` (conduction after a       VHAR_N at VRECT 382.68 us, ZC_P falls  382.77 us, 608.31 us, 54.55 uA, states yes
-flip from state A)                  608.29 us, sink 54.54 uA, states       0/1/1; 7,751 points
-                                    0/1/1; 1,013 points
-``onset``, from state B (once)      382.91 us, ZC_N falls 599.55 us,       not run                                --
-                                    states 1/0/1; 1,002 points
-``flipev`` (code 32, the flip path  width 1.3295 us, ratio 0.2791, RES 1,  width 1.3293 us, ratio 0.2785, RES 1,  yes
-from the zero crossing, state A)    no FWD after it; 390 points around the the same states; 417 points around the
-                                    flip, 527 in all                       flip, 1,320 in all
-``flipev --at dir=-1`` (code 32,    width 1.3308 us, ratio 0.2984, RES 0,  width 1.3303 us, ratio 0.2961, RES 0,  yes
-from state B)                       no FWD after it; 534 points around the the same states; 555 points around the
-                                    flip, 671 in all                       flip, 1,458 in all
-``startup`` (supplies from 0 in     G-S at most 0.045 V, switches off at   0.045 V, off, READY 26.60 us;          yes
-10 us)                              the end, READY at 27.12 us; 603 points 1,008 points
-``startup``, ss_cold                0.045 V, off, READY 36.68 us; 764      0.045 V, off, READY 35.98 us; 1,165    yes
-``startup``, ff_hot                 0.013 V, off, READY 19.97 us; 942      0.013 V, off, READY 19.81 us; 1,324    yes
+``onset`` (conduction after a       VHAR_N at VRECT 382.68 us, ZC_P falls  382.77 us, 607.63 us, 54.55 uA, states yes
+flip from state A)                  606.29 us, sink 54.54 uA, states       0/1/1; 7,683 points
+                                    0/1/1; 963 points
+``onset --at dir=-1`` (from         383.07 us, ZC_N falls 599.15 us,       not run                                --
+state B, once)                      states 1/0/1; 969 points
+``flipev`` (code 32, the flip path  width 1.3289 us, ratio 0.2764, RES 1,  width 1.3282 us, ratio 0.2749, RES 1,  yes
+from the zero crossing, state A)    no FWD after it; 388 points around the the same states; 373 points around the
+                                    flip, 539 in all                       flip, 1,274 in all
+``flipev --at dir=-1`` (code 32,    width 1.3292 us, ratio 0.2885, RES 0,  width 1.3286 us, ratio 0.2875, RES 0,  yes
+from state B)                       no FWD after it; 454 points around the the same states; 402 points around the
+                                    flip, 593 in all                       flip, 1,304 in all
+``startup`` (supplies from 0 in     G-S at most 0.035 V, switches off at   0.018 V, off, READY 26.60 us; 626      states yes
+10 us)                              the end, READY at 27.44 us; 190 points points
+``startup``, ss_cold                0.191 V, off, READY 36.83 us; 161      0.078 V, off, READY 36.00 us; 590      states yes
+``startup``, ff_hot                 0.385 V, off, READY 19.87 us; 160      0.006 V, off, READY 19.80 us; 561      states yes
 =================================== ====================================== ====================================== ==========
+
+The figures of this table are with the cells of commit 22ed87d and its successors (clamps
+of 20 fingers, deep n-well junctions of their own, the zero-crossing comparators held during
+a flip). G-S during the supply ramp: before the tie XGN works (BT - BB under about 1 V) the
+deep n-well junction's displacement current lifts S by up to 1 V and G follows through Cgs
+only, so G sits up to 0.3 V below S (switches firmly off) at both step limits; as the tie
+takes over G snaps to S, and at 2 us Gear overshoots that snap to +0.19 / +0.39 V at ss_cold
+/ ff_hot, 0.08 / 0.006 V at 0.2 us. The switches stay off at both limits; the positive
+figure at 2 us is the integrator's, not defined by the circuit, and stays open
+(doc/notes/startup-floating-driver.rst). The two flips that stalled the harvest before,
+with these cells at 2 us: ``flipev --corner ff_hot --at code=32`` (an early opening, 0.87
+us) 404 time points around the flip (11,711 before), ratio 0.040, RES 1, no FWD after it;
+``flipev --corner ss_cold --at dir=-1 --at code=36`` (the eighth flip of the ss_cold
+harvest) 381 points, ratio 0.855, RES 0 (a stall before). With the cells of the previous runs: startup
+0.045 / 0.045 / 0.013 V at both limits; onset 382.68 / 382.77 us, ZC 608.29 / 608.31 us.
 
 The onset figures are with the cells of this page; an earlier cell set gave 382.52 /
 606.78 us. Without the ``.nodeset`` of the one-shot's keeper-held run and arm nodes, the

@@ -1,5 +1,5 @@
-Whole macro at ss_cold and ff_hot: the harvest run stalls (open)
-================================================================
+Whole macro at ss_cold and ff_hot: the harvest run stalls
+=========================================================
 
 Seen
   Schematic, the co-simulated harvest bench (Gear, trtol 7, 2 us step limit), the cells of
@@ -21,13 +21,23 @@ Seen
     (doc/notes/whole-macro-integration.rst).
 
 Cause
-  Not found. Candidates: at ss_cold the zero-crossing comparator's new input path (high_po
-  and a pass device, doc/notes/zcd-overload-false-forward.rst) and its output stage as
-  ZC_P rises slowly near VSS, or the one-shot's keeper-held nodes as TRIG arrives; at ff_hot
-  the clamps and the LX cluster after openings with 40 mA or more still in the inductor.
+  Two, found with scratch copies of the decks that wrote every time point as it was taken
+  (ngspice in batch mode with a raw file) and with the flip-path bench from state B:
+
+  - The clamps' model body resistance: each clamp was one 200 um device, and the kit's
+    model puts a fixed 50 ohm body network behind every device's junctions. At ss_cold the
+    step fell to 7.6 fs 0.2 us into the eighth flip (state B), the common mode of VHAR_P,
+    VHAR_N, LX and S jumping from point to point with VHAR_P at -0.4 to -0.8 V; at ff_hot
+    an early opening held the step at 17 ps with S caught between two forward junctions
+    (doc/notes/flipsw-clamp-body-resistance.rst).
+  - Then at ff_hot the kit's deep n-well diode cells: their quantised current held the
+    step at 3 ns after the clock edge at 17.75 ms (doc/notes/flipsw-dnw-diode-noise.rst).
 
 Fix
-  Open: a short event bench from a saved state just before the eighth crossing at ss_cold
-  (the flip-path bench in direction B at ss_cold is the first thing to try) and the
-  flip-path bench at ff_hot with code 32 at two step limits. The harvest rows at these
-  corners stand in signoff/pending.
+  The clamps are 20 fingers each (m=20); the deep n-well junctions are diodes with the kit's
+  junction parameters and no series resistance. The harvest bench then runs at all three
+  corners in about 4 minutes each (about 22,000 time points, doc/runs.rst). The runs at
+  ff_hot then showed gate ratings over 5.5 V, fixed in the circuit
+  (doc/notes/residue-gate-ratings-ff.rst), and the flip-path bench from state B a
+  zero-crossing reading during the flip that the step limit decided
+  (doc/notes/zcd-flip-common-mode.rst).

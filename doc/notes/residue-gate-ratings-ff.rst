@@ -28,9 +28,12 @@ Fix
   - kf_residue: CS is held at VSS in reset by XMR5 (gate EVB, W 10 um), like the pair's
     drains and the outputs; the tail lifts it at the window's start. With W 1 um CS still
     dipped to -0.41 V, with 4 um to -0.28 V (XMT's gate to drain 5.506 V).
-  - kf_residue: TGB carries 20 fF of MIM (XCTB): XLP1's largest gate voltage 5.44 V at
-    ff_hot.
+  - kf_residue: TGB carries 20 fF of MIM (XCTB).
   - kf_flipsw: XMSS2's gate is VCG, VHIGH through a p+/n-well junction onto 0.2 pF
-    (as kf_residue's VHC): 5.33 V at ff_hot, 0.18 V below VHIGH.
+    (as kf_residue's VHC), 0.18 V below VHIGH.
 
-  Harvest bench, ff_hot, 2 us step limit, with these: see doc/runs.rst (harvest).
+  Harvest bench, ff_hot, 2 us step limit, the cells of doc/runs.rst: XMT 5.40 V (gate to
+  drain), XLP1 5.31 V, XMSS2 5.33 V; the largest of all, 5.44 V, is kf_ref's XMPI/XMNI
+  (gate on VHIGH less 0.06 V). rating_gate met at every corner. The same CS reset also
+  settled the comparator's decisions near zero current (doc/notes/residue-common-mode-
+  decision.rst).

@@ -60,3 +60,13 @@ Fix
   (-5.4 mA at the opening) the residue comparator settled to RES = 1 with -15 mV at its
   inputs while none of the driver's nodes moved (D1 fell after it had settled), and 2.24 and
   2.26 us read 0; that decision is the comparator's and stays open.
+
+Later (open): with the deep n-well junctions modelled with their capacitance
+(doc/notes/flipsw-dnw-diode-noise.rst) the ramp's displacement current through the S
+p-well's junction lifts S by up to 1 V while the tie XGN cannot yet act (BT - BB under
+about 1 V), and G, held only by Cgs, sits up to 0.3 V below S: the switches are firmly off
+at both step limits. When the tie takes over G snaps to S; at the 2 us limit Gear overshoots
+that snap (vgs_sw_max 0.035 / 0.191 / 0.385 V at tt / ss_cold / ff_hot, against 0.018 /
+0.078 / 0.006 V at 0.2 us; startup bench, doc/runs.rst). Every run ends off with READY
+high, but the positive G-S figure moves with the step limit: a defined G-S while BT - BB is
+small (a tie that works from zero bootstrap voltage) is still to be drawn.

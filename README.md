@@ -10,7 +10,7 @@ reached zero when the switches open. The target is at least 60 uW into 3.0 V at 
 corner (kimflip specification, section 1).
 
 ```
-make harvest    # the whole circuit at typical (about 6 minutes): prints the harvested power
+make harvest    # the whole circuit at typical (about 4 minutes): prints the harvested power
 make test       # the project's tests, then `signoff run` on every configuration in signoff/
 ```
 
@@ -78,21 +78,19 @@ repeats; doc/runs.rst):
 
 | row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 99.5 | no figure: the run stalls at the eighth zero crossing (20.024 ms) | no figure: the run crawls after early openings (7 ms in 30 minutes) |
-| harvest_gain: over flipping disabled (39.6 uW) | >= 2.2 | 2.51 | no figure | no figure |
-| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.744 (0.737 transistors, 0.007 kf_ctrl's logic from the Liberty) | | |
-| rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 5.40 (residue comparator's tail); 5.62 | no figure | no figure |
-| harvest_stretch | >= 80 uW | 99.5 (met) | | |
-| project row harvest_frozen_ratio: the first flip after the freeze | >= 0.75 | 0.840 (code 47 frozen, 2.15 us) | no figure | no figure |
-| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | no figure (the log shows 32, 48, 40, 36, 38, 37, frozen 36 after six flips) | no figure |
-| time points (budget 40,000; start-up 2,000; a flip 1,500) | | 24,905; 1,510; 570 | | |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.2 | 100.2 | 100.1 |
+| harvest_gain: over flipping disabled (39.6-39.7 uW) | >= 2.2 | 2.53 | 2.53 | 2.52 |
+| supply_power: VHIGH and VDD after the freeze (kf_ctrl's logic 0.007 uW of it, from the Liberty) | <= 6 uW | 0.746 | 0.486 | 1.226 |
+| rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 4.96; 5.35 | 4.50; 4.50 | 5.44; 6.49 |
+| harvest_stretch | >= 80 uW | 100.2 (met) | | |
+| project row harvest_frozen_ratio: the first flip after the freeze | >= 0.75 | 0.857 (code 47, 2.14 us) | 0.856 (code 36) | 0.856 (code 56) |
+| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | 6 (32, 48, 40, 36, 38, 37, frozen 36) | 6 (32, 48, 56, 60, 58, 57, frozen 56) |
+| time points (budget 40,000; start-up 2,000; a flip 1,500) | | 22,082; 273; 391 | 21,954; 226; 429 | 22,660; 242; 403 |
 
-At tt the run takes about 5.5 minutes of wall time on a loaded 8-core machine. The margins at
-tt: harvest 66%, gain 14%, supply 88%, gate rating 0.10 V.
-The last clean-clone run of `.ci/run` (empty HOME, 8 cores, commit 9b3818a) ended `SIGNOFF
-OPEN` in 1824 s: harvest_typical, supply_power, ref_startup and ref_loop_gain met, with the
-tt figures above; every other row listed in `signoff/pending` (at ss_cold the harvest run
-stalled at 20 ms, at ff_hot it had reached 7 ms when its 30 minutes ran out).
+Each corner takes about 4 minutes of wall time on a loaded 8-core machine. The margins at
+the worst corner: harvest 67%, gain 15%, supply 80%, gate rating 0.06 V (ff_hot, kf_ref's
+mirror, gate on VHIGH less 0.06 V). These figures are from `signoff sim` runs of commit
+22ed87d's cells (doc/runs.rst); CI repeats them at every landing.
 
 | row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|---|
@@ -111,11 +109,14 @@ been run with its present cell.
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
 and at one ten times smaller; doc/runs.rst): the conduction onset after a flip (`onset`),
-the flip path from the zero crossing (`flipev`: width 1.3316 us at both, ratio 0.2879 and
-0.2880) and the supply ramp (`startup`, three corners: the switches stay off) give the same
-results at 2 and 0.2 us. The whole harvest at tt with a 0.2 us step limit (once, 137,064
-time points) gave the same codes, 99.50 uW and ratio 0.840. Open: the residue comparator's
-decisions near zero current at single flips (doc/notes/residue-common-mode-decision.rst).
+the flip path from the zero crossing in both directions (`flipev`, code 32: ratio 0.2764 /
+0.2749 from state A, 0.2885 / 0.2875 from state B, widths within 0.7 ns) and the supply ramp
+(`startup`, three corners: the switches stay off) give the same logic states at 2 and
+0.2 us. Open: during the supply ramp the switch's G-S reads a positive overshoot at 2 us
+(up to 0.39 V at ff_hot, 0.006 V at 0.2 us) where its tie takes over
+(doc/notes/startup-floating-driver.rst). The whole harvest at tt with a 0.2 us step limit:
+the same codes, 100.17 uW and ratio
+0.857 (133,910 time points).
 
 ## Layout of the repository
 

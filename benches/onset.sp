@@ -6,7 +6,7 @@
 * its outputs hold the calibration's state between flips (DELAY = code 32, CAL_DONE high,
 * ARMED low, KILL low), each from a bench source through a sky130_fd_sc_hd__buf_1, as the
 * co-simulated logic drives the macro; each of its inputs is loaded by a
-* sky130_fd_sc_hd__inv_1 and 5 fF of wire. KILL is held high for the first 10 us (below).
+* sky130_fd_sc_hd__inv_1 and 5 fF of wire.
 * Start (.ic): just after a flip, tfl after the zero crossing of the piezo current, the
 * reference running (.nodeset). dir = 1: after a flip from state A, VHAR_P near 0, VHAR_N at
 * vflip and the piezo current lifting VHAR_N; dir = -1: the same from state B, VHAR_N and
@@ -50,9 +50,7 @@ XL  CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
 XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode=32
 VCD SCD VSS {vdd}
 VAR SAR VSS 0
-* KILL high for the first 10 us: a pulse of the one-shot from its operating-point state (its
-* flip-flop is not set by the operating point) ends without reaching the flip switches
-VKL SKL VSS pwl(0 {vdd} 10u {vdd} 10.01u 0)
+VKL SKL VSS 0
 XOC SCD VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
 XOA SAR VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
 XOK SKL VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1

@@ -163,8 +163,9 @@ XGN G N4 S S sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps
 XMSS1 YS D1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XMSS2 INS VCG YS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * VCG: VHIGH through a p+/n-well junction (a gate-off PMOS, as XDCH) onto 0.2 pF of MIM; it
-* carries only the node's leakage, so VCG sits 0.2-0.5 V below VHIGH. With the gate on VHIGH
-* itself the cascode's gate-to-body voltage was VHIGH, 5.5 V at ff_hot, no margin at all:
+* carries only the node's leakage, so VCG sits about 0.18 V below VHIGH (harvest bench,
+* ff_hot). With the gate on VHIGH itself the cascode's gate-to-body voltage was VHIGH,
+* 5.5 V at ff_hot, no margin at all:
 * the harvest bench read 5.5036 V where the 2 us step limit let VHIGH overshoot the end of
 * its ramp by 3.6 mV (doc/notes/residue-gate-ratings-ff.rst). The gate's coupling to INS
 * (about 2 fF against 0.2 pF) lifts VCG by at most 50 mV.

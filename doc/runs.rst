@@ -102,7 +102,8 @@ Sweep (``make sweep``)
 ----------------------
 
 Not run end to end: a single flip takes 35 s (code 32) to 5 minutes (code 0) of CPU, so the
-128 runs take hours. From a copy of the deck at code 32 only, tt: the clamps carry 0.977
+128 runs take hours (earlier cells). From a copy of the deck at code 32 only, tt, with the
+cells of an earlier landing (clamps of one device each): the clamps carry 0.977
 (from +3 V) and 0.979 (from -3 V) of the leftover current (plan >= 0.95), VHIGH's peak
 current 0.32 and 0.85 mA (plan < 1 mA), LX settles in 0.47 us (plan <= 1 us), flip ratio
 0.27 and 0.28 (code 32 gives 1.31 us, an early opening); VHAR_P reached -1.33 V and LX
@@ -186,10 +187,10 @@ at one ten times smaller. tt unless said.
 bench                               at 2 us                                at 0.2 us                              agree
 =================================== ====================================== ====================================== ==========
 ``onset`` (conduction after a       VHAR_N at VRECT 382.68 us, ZC_P falls  382.77 us, 607.63 us, 54.55 uA, states yes
-flip from state A)                  606.29 us, sink 54.54 uA, states       0/1/1; 7,683 points
-                                    0/1/1; 963 points
+flip from state A)                  607.48 us, sink 54.54 uA, states       0/1/1; 7,671 points
+                                    0/1/1; 956 points
 ``onset --at dir=-1`` (from         383.07 us, ZC_N falls 599.15 us,       not run                                --
-state B, once)                      states 1/0/1; 969 points
+state B, once)                      states 1/0/1; 953 points
 ``flipev`` (code 32, the flip path  width 1.3289 us, ratio 0.2764, RES 1,  width 1.3282 us, ratio 0.2749, RES 1,  yes
 from the zero crossing, state A)    no FWD after it; 388 points around the the same states; 373 points around the
                                     flip, 539 in all                       flip, 1,274 in all
@@ -216,6 +217,10 @@ us) 404 time points around the flip (11,711 before), ratio 0.040, RES 1, no FWD 
 ``flipev --corner ss_cold --at dir=-1 --at code=36`` (the eighth flip of the ss_cold
 harvest) 381 points, ratio 0.855, RES 0 (a stall before). With the cells of the previous runs: startup
 0.045 / 0.045 / 0.013 V at both limits; onset 382.68 / 382.77 us, ZC 608.29 / 608.31 us.
+The onset bench no longer holds KILL high for its first 10 us: that guard against a pulse
+from the one-shot's operating-point state is the .nodeset's job since the one-shot's keeper
+cell (FLIP_G stays under 5 nV); with the guard, and these cells, ZC_P fell at 606.29 us at
+2 us (963 points).
 
 The onset figures are with the cells of this page; an earlier cell set gave 382.52 /
 606.78 us. Without the ``.nodeset`` of the one-shot's keeper-held run and arm nodes, the

@@ -124,7 +124,7 @@ Harvest (CI bench ``harvest``)
 The whole macro with kf_ctrl co-simulated, Gear with trtol 7, the logic at a 10 ns time
 unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), the cells
 of this page (commit 22ed87d's cells), about 4 minutes of wall time a corner. The
-clean-clone CI run (``.ci/run``, empty HOME, 8 cores, commit 366cfad, 1305 s) gave the same
+clean-clone CI run (``.ci/run``, empty HOME, 8 cores, commit addc068, 1339 s; 366cfad the same in 1305 s) gave the same
 figures at every corner and the reference's rows (``ref``: start-up 13.7 / 12.0 us at tt,
 5.5 / 3.8 at ss_cold, 20.3 / 19.5 at ff_hot, 0 / 70 C; loop gain 0.364, 0.369, 0.361):
 

@@ -90,7 +90,7 @@ repeats; doc/runs.rst):
 Each corner takes about 4 minutes of wall time on a loaded 8-core machine. The margins at
 the worst corner: harvest 67%, gain 15%, supply 80%, gate rating 0.06 V (ff_hot, kf_ref's
 mirror, gate on VHIGH less 0.06 V). The clean-clone run of `.ci/run` (empty HOME, 8 cores,
-commit 366cfad) gave these figures at every corner and ended `SIGNOFF OPEN` in 1305 s: 10
+commit addc068) gave these figures at every corner and ended `SIGNOFF OPEN` in 1339 s: 10
 of 24 rows met (the eight harvest rows of this table, ref_startup and ref_loop_gain); the
 other 14 are the rows of `signoff/pending` (benches that run outside CI, parts not built).
 

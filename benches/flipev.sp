@@ -46,9 +46,9 @@
 .include benches/cosim/kf_ctrl_standin.inc
 
 * ---- stand-in for kf_ctrl: fixed outputs through kit buffers, loaded inputs
-.subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
+.subckt kf_ctrl CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS
-XL  CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
+XL  CLK RST_N READY POR_N ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
 XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode={code}
 VSC SC VSS 0
 VSA SA VSS {vdd*armed}

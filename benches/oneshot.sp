@@ -30,10 +30,12 @@ cdd  vdd 0 100n
 chh  vhigh 0 100n
 * the one-shot's own supply, measured apart
 vdo  vddo vdd 0
-xref ibz ibos ready vhigh vdd 0 kf_ref
+xref ibz ibos ready por_n vhigh vdd 0 kf_ref
 * IBZ goes to the zero-crossing comparators' input diode (a PMOS diode, W/L = 1/20)
 xpz  ibz ibz vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xdut trig d0 d1 d2 d3 d4 d5 flip ibos vddo 0 kf_oneshot
+xdut trig d0 d1 d2 d3 d4 d5 cald flip ibos vddo 0 kf_oneshot
+* frozen: CAL_DONE high (no half unit)
+vcd cald 0 {vdd}
 
 * codes: bit i high for 2^i slots, low for 2^i slots (a binary count, one code a slot)
 vb0 s0 0 pulse(0 {vdd} {t0 + 1*ts} 10n 10n {1*ts - 10n} {2*ts})

@@ -42,11 +42,11 @@
 .include benches/cosim/kf_ctrl_standin.inc
 
 * ---- the stand-in for kf_ctrl: the ports of the XCT line of top/kimflip.spice
-.subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
+.subckt kf_ctrl CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS
 * inputs loaded, DELAY at code 32 (benches/cosim/kf_ctrl_standin.inc); the state between
 * flips after the freeze
-XL  CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
+XL  CLK RST_N READY POR_N ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
 XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode=32
 VCD SCD VSS {vdd}
 VAR SAR VSS 0

@@ -21,7 +21,7 @@ vhs  vhs 0 pwl(0 0 100u {vhigh})
 rhs  vhs vhigh 10
 vds  vds 0 pwl(0 0 100u {vdd})
 rds  vds vdd 10
-xref ibz ibos ready vhigh vdd 0 kf_ref
+xref ibz ibos ready por_n vhigh vdd 0 kf_ref
 * the VDD blocks' input diodes (a PMOS diode of the one-shot's unit size, W/L = 1/20)
 vmz  ibzd ibz 0
 xpz  ibzd ibzd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -33,8 +33,8 @@ xrl  ready 0 0 vdd vdd readyb sky130_fd_sc_hd__inv_1
 * loop-gain copies on steady supplies
 vhl  vhl 0 {vhigh}
 vdl  vdl 0 {vdd}
-xla  aibz aibos aready vhl vdl 0 kf_ref
-xlb  bibz bibos bready vhl vdl 0 kf_ref
+xla  aibz aibos aready apor_n vhl vdl 0 kf_ref
+xlb  bibz bibos bready bpor_n vhl vdl 0 kf_ref
 xpaz aibz aibz vdl vdl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpao aibos aibos vdl vdl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xpbz bibz bibz vdl vdl sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29

@@ -69,10 +69,10 @@ RC4 DS4 D4 1k
 RC5 DS5 D5 1k
 
 * ---- the flip path
-XRF IBZ IBOS READY VHIGH VDD 0 kf_ref
+XRF IBZ IBOS READY POR_N VHIGH VDD 0 kf_ref
 * IBZ goes to the zero-crossing comparators' input diode (a PMOS diode, W/L = 1/20)
 XPZ IBZ IBZ VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XOS TRIG D0 D1 D2 D3 D4 D5 FLIP IBOS VDD 0 kf_oneshot
+XOS TRIG D0 D1 D2 D3 D4 D5 CALD FLIP IBOS VDD 0 kf_oneshot
 XG3 KILL FLIP 0 0 VDD VDD FLIP_G sky130_fd_sc_hd__and2b_1
 VKILL KILL 0 0
 XBR VHAR_P VHAR_N VRECT 0 VDD 0 kf_bridge

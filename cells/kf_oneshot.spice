@@ -22,7 +22,7 @@
 * Headroom at ss_cold (VDD 1.62 V): LEV is about 0.8-0.9 V; a unit stays within 3% of its
 * current with its drain up to VDD - 0.3 V (1.3 V), so the ramp current holds beyond LEV.
 * Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
-.subckt kf_oneshot TRIG D0 D1 D2 D3 D4 D5 FLIP IBOS VDD VSS
+.subckt kf_oneshot TRIG D0 D1 D2 D3 D4 D5 CAL_DONE FLIP IBOS VDD VSS
 
 * ---- bias: the IBOS input diode, one unit (two devices in series, as every unit); kf_ref
 * sinks about 20 nA from it
@@ -62,6 +62,18 @@ xpi12  SI0 IBOS PI12 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 p
 xpis12 PI12 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * switch: W/L = 1/0.5, a few tens of kohm on, under 50 mV at 0.7 uA (bit 5)
 xsi0  RAMP RUNB SI0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+
+* ---- half unit while the search runs (CAL_DONE low): two units in series (four devices of
+* the unit's size, so W/L 1/40 overall, half a unit's current), switched onto the ramp while
+* RUN and not CAL_DONE. It makes code D during the search as wide as code D - 1/2 once
+* frozen, so "early: keep" ends within half a code of the optimum on either side
+* (the kimflip architecture, section 4)
+xph0  SH  IBOS PH0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xph1  PH0 IBOS PH1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xph2  PH1 IBOS PH2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xph3  PH2 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xsh   RAMP GH SH VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xgh   CAL_DONE RUN VSS VSS VDD VDD GH sky130_fd_sc_hd__nand2b_1
 
 * ---- DAC: bit i is 2^i unit sources into node SDi, switched on while RUN and D_i = 0
 * (gate GDi = D_i or not RUN, from a nand2b)

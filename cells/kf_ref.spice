@@ -15,7 +15,7 @@
 * doc/notes/ref-ready-stack.rst).
 * Nodes: G = NMOS gate line (M1 diode), PG = PMOS gate line (MP2 diode), S = M2 source.
 * Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
-.subckt kf_ref IBZ IBOS READY VHIGH VDD VSS
+.subckt kf_ref IBZ IBOS READY POR_N VHIGH VDD VSS
 
 * ---- core: K = 4 weak-inversion pair; W/L = 2 keeps 20 nA in weak inversion (a W/L of 10
 * changed the current by under 2%); L = 5 um for low DIBL and small Vgs mismatch (50 um2).
@@ -70,4 +70,7 @@ xmpi ZB  Z   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 xmni ZB  Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * READY driven by a logic inverter on VDD
 xinv ZB  VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_1
+
+* ---- POR_N, kf_ctrl's VDD power-on reset (first cut: it follows READY)
+xpor ZB  VSS VSS VDD VDD POR_N sky130_fd_sc_hd__inv_1
 .ends kf_ref

@@ -1,8 +1,10 @@
 // kf_ctrl: calibration logic of kimflip (the kimflip architecture, sections 3 and 4;
 // design review findings R1 and R5).
 //
-// - Reset: held while RST_N or READY is low; asserted asynchronously, released through a
-//   two-flop synchroniser on CLK.
+// - Reset: held while RST_N, READY or POR_N is low; asserted asynchronously, released
+//   through a two-flop synchroniser on CLK. POR_N is the VDD power-on reset (kf_ref: low
+//   until VDD has been valid for two clock periods), so the registers start from reset
+//   whichever supply comes first, even with RST_N and READY already high.
 // - ZC_P, ZC_N come from continuous-time comparators: two-flop synchronisers each.
 //   fwd = !(zc_p & zc_n) means forward current in the bridge.
 // - ARMED rises when two successive clock edges see fwd = 1; FLIP clears it at once.
@@ -25,6 +27,7 @@ module kf_ctrl (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       ready,
+    input  logic       por_n,
     input  logic       zc_p,
     input  logic       zc_n,
     input  logic       flip,
@@ -36,11 +39,11 @@ module kf_ctrl (
 );
 
   // ---- reset: asynchronous assertion, synchronised release
-  logic       arst_n;  // RST_N and READY
+  logic       arst_n;  // RST_N, READY and POR_N
   logic [1:0] rsync;
   logic       rst_q_n;  // synchronised reset, low = in reset
 
-  assign arst_n = rst_n & ready;
+  assign arst_n = rst_n & ready & por_n;
 
   always_ff @(posedge clk or negedge arst_n)
     if (!arst_n) rsync <= 2'b00;

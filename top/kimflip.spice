@@ -11,11 +11,11 @@
 
 XBR VHAR_P VHAR_N VRECT FWD VDD VSS kf_bridge
 XZC VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS kf_zcd
-XOS TRIG DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 FLIP IBOS VDD VSS kf_oneshot
+XOS TRIG DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 CAL_DONE FLIP IBOS VDD VSS kf_oneshot
 XFS FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS kf_flipsw
 XRS FLIP LX VHAR_N RES VHIGH VDD VSS kf_residue
-XRF IBZ IBOS READY VHIGH VDD VSS kf_ref
-XCT CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
+XRF IBZ IBOS READY POR_N VHIGH VDD VSS kf_ref
+XCT CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS kf_ctrl
 
 * glue (kimflip architecture, section 3): FWD = not(ZC_P and ZC_N) closes S_OUT;

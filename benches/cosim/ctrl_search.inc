@@ -14,6 +14,7 @@ VCLKA CLKA 0 pulse(0 {vdd} 0.5u 5n 5n 0.495u 1u 92)
 VDDC VDDC 0 {vdd}
 VRST RST_N 0 pwl(0 0 2u 0 2.005u {vdd})
 VRDY READY 0 {vdd}
+VPOR POR_N 0 {vdd}
 VZN ZC_N 0 {vdd}
 VZP ZC_P 0 pulse({vdd} 0 10u 5n 5n 5u 10u 8)
 VFL FLIP 0 pwl(0 0
@@ -29,4 +30,4 @@ VRES RES 0 pwl(0 0 35u 0 35.005u {vdd} 45u {vdd} 45.005u 0 55u 0 55.005u {vdd}
 + 75u {vdd} 75.005u 0)
 * the logic's supply through a 0 V source, so that its current can be read apart
 VIC VDDC VDDL 0
-XC CLK RST_N READY ZC_P ZC_N FLIP RES D0 D1 D2 D3 D4 D5 CALD ARMED KILL VDDL 0 kf_ctrl
+XC CLK RST_N READY POR_N ZC_P ZC_N FLIP RES D0 D1 D2 D3 D4 D5 CALD ARMED KILL VDDL 0 kf_ctrl

@@ -18,13 +18,14 @@
 * (the harvest bench's p_supply_uw).
 * The d_cosim model, kf_ctrl_vvp, is given by the bench deck (it names the compiled
 * build/rtl/kf_ctrl_cosim.vvp from the project's root).
-.subckt kf_ctrl CLK RST_N READY ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4
+.subckt kf_ctrl CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4
 + DELAY5 CAL_DONE ARMED KILL VDD VSS
 
 * ---- inputs: the input buffers as load (their outputs carry the logic's fan-out estimate)
 XIB0 CLK   VSS VSS VDD VDD QCLK sky130_fd_sc_hd__buf_1
 XIB1 RST_N VSS VSS VDD VDD QRST sky130_fd_sc_hd__buf_1
 XIB2 READY VSS VSS VDD VDD QRDY sky130_fd_sc_hd__buf_1
+XIB7 POR_N VSS VSS VDD VDD QPOR sky130_fd_sc_hd__buf_1
 XIB3 ZC_P  VSS VSS VDD VDD QZCP sky130_fd_sc_hd__buf_1
 XIB4 ZC_N  VSS VSS VDD VDD QZCN sky130_fd_sc_hd__buf_1
 XIB5 FLIP  VSS VSS VDD VDD QFLP sky130_fd_sc_hd__buf_1
@@ -32,6 +33,7 @@ XIB6 RES   VSS VSS VDD VDD QRES sky130_fd_sc_hd__buf_1
 CWI0 CLK   VSS 6.5f
 CWI1 RST_N VSS 6.5f
 CWI2 READY VSS 6.5f
+CWI7 POR_N VSS 6.5f
 CWI3 ZC_P  VSS 6.5f
 CWI4 ZC_N  VSS 6.5f
 CWI5 FLIP  VSS 6.5f
@@ -41,14 +43,16 @@ CWI6 RES   VSS 6.5f
 CFO0 QCLK VSS 95f
 CFO1 QRST VSS 10f
 CFO2 QRDY VSS 10f
+CFO7 QPOR VSS 10f
 CFO3 QZCP VSS 10f
 CFO4 QZCN VSS 10f
 CFO5 QFLP VSS 20f
 CFO6 QRES VSS 10f
 
 * ---- the logic
-AIN [CLK RST_N READY ZC_P ZC_N FLIP RES] [DCLK DRST DRDY DZCP DZCN DFLP DRES] kf_ctrl_adc
-ALG [DCLK DRST DRDY DZCP DZCN DFLP DRES]
+AIN [CLK RST_N READY POR_N ZC_P ZC_N FLIP RES] [DCLK DRST DRDY DPOR DZCP DZCN DFLP DRES]
++ kf_ctrl_adc
+ALG [DCLK DRST DRDY DPOR DZCP DZCN DFLP DRES]
 + [DD5 DD4 DD3 DD2 DD1 DD0 DCAL DARM DKIL] kf_ctrl_vvp
 AOUT [DD5 DD4 DD3 DD2 DD1 DD0 DCAL DARM DKIL] [OD5 OD4 OD3 OD2 OD1 OD0 OCAL OARM OKIL]
 + kf_ctrl_dac

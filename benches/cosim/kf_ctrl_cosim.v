@@ -2,7 +2,7 @@
 // (build/rtl/kf_ctrl.v) inside ngspice's d_cosim, with the progress lines of a long run.
 //
 // d_cosim takes one input vector and one output vector in this module's port order, a bus
-// MSB first: [clk rst_n ready zc_p zc_n flip res] [delay5 ... delay0 cal_done armed kill].
+// MSB first: [clk rst_n ready por_n zc_p zc_n flip res] [delay5 ... delay0 cal_done armed kill].
 // Printed to the run's log (never as "name = number", which the sign-off would judge):
 //   ctrl: progress T ms, code C, cal_done D, flips F    once every simulated millisecond
 //   ctrl: flip F ends at T us                           at each falling edge of FLIP
@@ -13,6 +13,7 @@ module kf_ctrl_cosim (
     input  wire       clk,
     input  wire       rst_n,
     input  wire       ready,
+    input  wire       por_n,
     input  wire       zc_p,
     input  wire       zc_n,
     input  wire       flip,
@@ -24,7 +25,7 @@ module kf_ctrl_cosim (
 );
 
   kf_ctrl u_ctrl (
-      .clk(clk), .rst_n(rst_n), .ready(ready), .zc_p(zc_p), .zc_n(zc_n), .flip(flip),
+      .clk(clk), .rst_n(rst_n), .ready(ready), .por_n(por_n), .zc_p(zc_p), .zc_n(zc_n), .flip(flip),
       .res(res), .delay(delay), .cal_done(cal_done), .armed(armed), .kill(kill)
   );
 

@@ -4,10 +4,11 @@
 * leaves through a kit buffer and every input is loaded by a kit cell.
 *
 * kf_ctrl_loads: each input loaded by one sky130_fd_sc_hd__inv_1 and 5 fF of wire
-.subckt kf_ctrl_loads CLK RST_N READY ZC_P ZC_N FLIP RES VDD VSS
+.subckt kf_ctrl_loads CLK RST_N READY POR_N ZC_P ZC_N FLIP RES VDD VSS
 XI1 CLK VSS VSS VDD VDD NI1 sky130_fd_sc_hd__inv_1
 XI2 RST_N VSS VSS VDD VDD NI2 sky130_fd_sc_hd__inv_1
 XI3 READY VSS VSS VDD VDD NI3 sky130_fd_sc_hd__inv_1
+XI8 POR_N VSS VSS VDD VDD NI8 sky130_fd_sc_hd__inv_1
 XI4 ZC_P VSS VSS VDD VDD NI4 sky130_fd_sc_hd__inv_1
 XI5 ZC_N VSS VSS VDD VDD NI5 sky130_fd_sc_hd__inv_1
 XI6 FLIP VSS VSS VDD VDD NI6 sky130_fd_sc_hd__inv_1
@@ -15,6 +16,7 @@ XI7 RES VSS VSS VDD VDD NI7 sky130_fd_sc_hd__inv_1
 CI1 CLK VSS 5f
 CI2 RST_N VSS 5f
 CI3 READY VSS 5f
+CI8 POR_N VSS 5f
 CI4 ZC_P VSS 5f
 CI5 ZC_N VSS 5f
 CI6 FLIP VSS 5f

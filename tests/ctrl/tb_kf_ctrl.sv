@@ -12,11 +12,12 @@ module tb_kf_ctrl;
 
   logic clk = 1'b0;
   logic rst_n, ready, flip;  // unknown until the reset is applied at 10 ns
+  logic por_n = 1'b1;        // the VDD power-on reset, released (tested apart)
   logic zc_p = 1'b1, zc_n = 1'b1, res = 1'b0;
   wire [5:0] delay;
   wire cal_done, armed, kill;
 
-  kf_ctrl dut (.clk, .rst_n, .ready, .zc_p, .zc_n, .flip, .res,
+  kf_ctrl dut (.clk, .rst_n, .ready, .por_n, .zc_p, .zc_n, .flip, .res,
                .delay, .cal_done, .armed, .kill);
 
   always #(TCLK / 2) clk = ~clk;

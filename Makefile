@@ -51,7 +51,7 @@ $(CTRL_POWER): $(CTRL_V) scripts/ctrl_power.py
 # and the Liberty count
 test-ctrl: ctrl
 	python3 -m pytest -q -p no:cacheprovider tests/test_ctrl.py tests/test_cosim.py \
-	  tests/test_ctrl_power.py
+	  tests/test_ctrl_power.py tests/test_powerup.py
 # ---- logic end
 
 # ---- device ratings: the control lines that measure every g5v0d10v5 device of a bench
@@ -83,23 +83,21 @@ test: deps all
 # ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
 EXTRA := benches/extra.toml
 .PHONY: oneshot cal sweep zcd flip weak phase supply-order rc-extremes
-# the one-shot at the three corners, 30 mismatch samples each (rows pulse_*)
-oneshot: all
-	signoff sim $(EXTRA) oneshot
-cal sweep: all
-	signoff sim $(EXTRA) $@ --corner tt
+# CI's benches one at a time at every corner, with their samples (signoff/kimflip.toml)
+oneshot cal sweep: all
+	signoff sim $(CONFIG) $@
 zcd flip weak: all
 	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done
 # design review R1: the clock's first edge stepped over one clock period
 phase: all
 	signoff sim $(EXTRA) phase --corner tt --at clk_at=25u,75u,125u,175u,225u
-# design review R5: either supply first, RST_N released early, at 0 and 70 C
+# design review R5 and T4: either supply first, RST_N high throughout, at 0 and 70 C
 supply-order: all
 	signoff sim $(EXTRA) order --corner tt --at vd_at=0,100u --at vh_at=0,100u --at temp=0,70
 # design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
 # corners carry res and cap high and low at 0 and 70 C)
 rc-extremes: all
-	for c in ss_cold ff_hot; do signoff sim $(EXTRA) oneshot --corner $$c --samples 0; done
+	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

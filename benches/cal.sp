@@ -1,51 +1,173 @@
-* cal: the flip path with its start-up search, on transistors, and the flip ratio it reaches
-* kimflip specification, section 5 (row 3, with mismatch); kimflip architecture, section 6.
-* The whole macro (bridge, zero-crossing comparators, glue, one-shot, flip switches, residue
-* comparator, reference and the synthesised kf_ctrl) with the specification's CP, RP,
-* inductor and sink, and a faster tone: 300 Hz with VP kept at 4.8 V (IP = 90 uA), so a
-* flip comes every 6.7 clock periods (1.67 ms). (The plan's three clock periods are too few:
-* the arming guard needs four clock edges after the flip, doc/notes/ctrl-arming-latency.rst.)
-* Six flips calibrate; the ratio is taken on the seventh and eighth flips, the first two
-* with the frozen code.
-* ratio = |VBF just after the flip| / |VBF just before it| (just after: 1 us after FLIP
-* falls, when the switches are open and LX has settled).
-.param ip=90u ftone=300 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=1
-.include benches/fixture.inc
+* cal: the start-up search on single flips of the real flip path, and the frozen code's flip ratio
+* kimflip specification, section 5 (row 3, across mismatch); kimflip architecture, sections 4
+* and 6 (bench cal); design review S3 (the specification's harvester where the zero-crossing
+* comparators decide).
+*
+* top/kimflip.spice on transistors (bridge, zero-crossing comparators, glue, one-shot, flip
+* switches, residue comparator, reference) with the specification's harvester (60 uA, 200 Hz,
+* 10 nF, 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF)
+* and supplies through 10 ohm with 100 nF, as in benches/fixture.inc. kf_ctrl is a stand-in
+* whose outputs come from bench sources through sky130_fd_sc_hd__buf_1 (DELAY = code,
+* CAL_DONE = cald, ARMED high, KILL low) and whose inputs each carry one
+* sky130_fd_sc_hd__inv_1 and 5 fF (benches/cosim/kf_ctrl_standin.inc); the search is written
+* in the deck instead, with kf_ctrl's rule (rtl/kf_ctrl.sv): DELAY starts at 100000 with
+* CAL_DONE low; each flip decides the bit under test, MSB first: early (the switch current
+* still in the flip's direction at FLIP's fall: early = RES xor dir, dir = 0 from state A)
+* keeps the bit, late clears it, and the next lower bit is set; six decisions freeze the code.
+* Each flip is one transient that starts tlead before the piezo current's zero crossing, in
+* state A (VHAR_P at VRECT, VHAR_N at VSS, ZC_N low) or state B (the mirror image), as in
+* benches/flipev.sp: the zero-crossing comparator sees the specification's 60 uA at 200 Hz and
+* fires TRIG through the glue when it reads reverse current. The flips alternate A, B, A, ...
+* as successive crossings do; the seventh, in state A, has the frozen code with CAL_DONE high.
+* Each transient ends after FLIP falls, at a bound from the code; Gear, step limit tmax (5 us:
+* the flip's steps are set by the step control).
+* One mismatch sample a run (`--samples N`): a run keeps its mismatch across alterparam and
+* reset.
+*
+* Printed: ratio (the seventh flip's |VBF 1 us after FLIP falls| / |VBF at FLIP's rise|, the
+* frozen code with CAL_DONE high; row flip_ratio), code (the frozen code), w_frozen_us (its
+* FLIP width), ratio_1 ... ratio_6 (the search's flips, for the record), t_trig_us (the
+* seventh flip's TRIG after the current's zero crossing), pts_max (the most time points of
+* one flip's transient; budget 300), pts_total.
+
+.param code = 32
+.param cald = 0
+.param dir = 1
+.param tlead = 30u
+.param ip = 60u
+.param ftone = 200
+.param tmax = 5u
+
+.include top/kimflip.spice
+.include benches/cosim/kf_ctrl_standin.inc
+
+* ---- stand-in for kf_ctrl: outputs from bench sources through kit buffers, loaded inputs
+.subckt kf_ctrl CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
++ CAL_DONE ARMED KILL VDD VSS
+XL  CLK RST_N READY POR_N ZC_P ZC_N FLIP RES VDD VSS kf_ctrl_loads
+XD  DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5 VDD VSS kf_ctrl_code ccode={code}
+VSC SC VSS {vdd*cald}
+VSA SA VSS {vdd}
+VSK SK VSS 0
+XOC SC VSS VSS VDD VDD CAL_DONE sky130_fd_sc_hd__buf_1
+XOA SA VSS VSS VDD VDD ARMED sky130_fd_sc_hd__buf_1
+XOK SK VSS VSS VDD VDD KILL sky130_fd_sc_hd__buf_1
+.ends kf_ctrl
+
+XK VHAR_P VHAR_N LX VRECT VHIGH VDD 0 CLK RST_N FLIP_EN D0 D1 D2 D3 D4 D5 CALD kimflip
+
+* ---- the harvester: IP reverses tlead into the run, in parallel with 10 nF and 1 Mohm
+IP VHAR_N VHAR_P sin(0 {ip} {ftone} 0 0 {180 - 360*ftone*tlead + 90*(1 - dir)})
+CP VHAR_P VHAR_N 10n
+RP VHAR_P VHAR_N 1meg
+* ---- the inductor off the core: 47 uH, 3.4 ohm, 1 pF at LX
+LF VHAR_P LXI 47u
+RLF LXI LX 3.4
+CLXB LX 0 1p
+* ---- the sink
+VS VS 0 3.0
+RS VS VRECT 10
+CD VRECT 0 100n
+* ---- supplies through source resistance, with board decoupling
+VH VHS 0 {vhigh}
+RH VHS VHIGH 10
+CH VHIGH 0 100n
+VD VDS 0 {vdd}
+RD VDS VDD 10
+CDD VDD 0 100n
+* ---- clock held low (the stand-in takes no clock), reset released, flip enabled
+VCLK CLKS 0 0
+RCLK CLKS CLK 100
+VRST RSTS 0 {vdd}
+RRST RSTS RST_N 100
+VEN ENS 0 {vdd}
+REN ENS FLIP_EN 100
+
+* the reference's running state (not its zero-current one nor the kit resistor's false one);
+* the one-shot idle and armed, as its power-up from zero leaves it
+.nodeset v(xk.xos.q)=0 v(xk.xos.a)={vdd}
+* the one-shot's compare level LEV at VSS between pulses (its kit xhigh_po resistor otherwise
+* gave a false operating point of -1895 V at ff_hot, code 5: a 106 ns pulse)
+.nodeset v(xk.xos.lev)=0
+.nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
+.nodeset v(xk.ibos)=0.7
+* the state the half period left (dir = 1: state A; -1: state B), as in benches/flipev.sp:
+* VBF at +-VRECT, no inductor current, the conducting side's comparator in its forward state
+* (ZC low), the other in its reverse state; LX follows VHAR_P through the inductor
+.param vp0 = {1.5*(1 + dir)}
+.param vn0 = {1.5*(1 - dir)}
+.ic v(vhar_p)={vp0} v(vhar_n)={vn0} v(lx)={vp0} v(lxi)={vp0}
+.ic v(xk.xzc.xcn.o2)={vdd*(1 - dir)/2} v(xk.xzc.xcn.o3)={vdd*(1 + dir)/2} v(xk.zc_n)={vdd*(1 - dir)/2}
+.ic v(xk.xzc.xcp.o2)={vdd*(1 + dir)/2} v(xk.xzc.xcp.o3)={vdd*(1 - dir)/2} v(xk.zc_p)={vdd*(1 + dir)/2}
+
+* Gear, as in the whole-macro benches: under the trapezoidal rule at this step limit RES read
+* late on a 1.3 us flip (doc/notes/residue-trapezoidal-decision.rst)
+.option method=gear
+
+.csparam tmax = {tmax}
+.csparam tleadc = {tlead}
+.csparam vhalf = {vdd/2}
 
 .control
-save v(vdd) v(vhar_p) v(vhar_n) v(xk.flip) v(cald) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5)
-tran 1u 14.5m 0 2u
-let vbf = v(vhar_p) - v(vhar_n)
-* flips 7 and 8: VBF at FLIP's rising edge, and 1 us after its falling edge
-meas tran t7r when v(xk.flip)={vdd/2} rise=7
-meas tran t7f when v(xk.flip)={vdd/2} fall=7
-meas tran t8r when v(xk.flip)={vdd/2} rise=8
-meas tran t8f when v(xk.flip)={vdd/2} fall=8
-let t7a = t7f + 1e-6
-let t8a = t8f + 1e-6
-meas tran vb7 find vbf at=$&t7r
-meas tran va7s find vbf at=$&t7a
-meas tran vb8 find vbf at=$&t8r
-meas tran va8s find vbf at=$&t8a
-let ratio7 = abs(va7s)/abs(vb7)
-let ratio8 = abs(va8s)/abs(vb8)
-let ratio = (ratio7 lt ratio8)*ratio7 + (ratio7 ge ratio8)*ratio8
-meas tran cd find v(cald) at=$&t7r
-meas tran d0 find v(d0) at=$&t7r
-meas tran d1 find v(d1) at=$&t7r
-meas tran d2 find v(d2) at=$&t7r
-meas tran d3 find v(d3) at=$&t7r
-meas tran d4 find v(d4) at=$&t7r
-meas tran d5 find v(d5) at=$&t7r
-let code = (d0 gt 0.9) + 2*(d1 gt 0.9) + 4*(d2 gt 0.9) + 8*(d3 gt 0.9) + 16*(d4 gt 0.9) + 32*(d5 gt 0.9)
-let cal_done = cd gt 0.9
-let w7_us = (t7f - t7r)*1e6
-print code cal_done w7_us ratio7 ratio8
-* the row's figure only for a frozen code: a search that did not finish gives no ratio
-if cal_done
-  print ratio
-else
-  echo "cal: the code was not frozen at the seventh flip; no ratio"
+save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.trig)
+let vh = vhalf
+let ptsmax = 0
+let ptssum = 0
+let code = 32
+let under = 32
+let dirb = 0
+let nf = 1
+while nf le 7
+  * dirb: kf_ctrl's dir (0 from state A); the deck's dir: 1 in state A, -1 in state B
+  let dp = 1 - 2*dirb
+  let cd = (nf eq 7)
+  alterparam code = $&code
+  alterparam cald = $&cd
+  alterparam dir = $&dp
+  reset
+  * the run's end: TRIG up to 160 us after the crossing (the comparator's delay, 10-16 us,
+  * and its offset: 1 mV is 13 us at the crossing's 75 V/s), then the width (at most
+  * 8 us*13/(76 - code): kf_oneshot's law with W(63) <= 8 us), then 1 us
+  let tend = tleadc + 160u + 1.2*8u*13/(76 - code) + 1.5u
+  tran 10n $&tend 0 $&tmax
+  meas tran tr when v(xk.flip)=$&vh rise=1
+  meas tran tf when v(xk.flip)=$&vh fall=1
+  let ta = tf + 1.0u
+  if ta gt tend
+    echo "cal: FLIP fell at $&tf s, less than 1 us before the run's end $&tend s"
+    quit 1
+  end
+  let npts = length(time)
+  let ptssum = ptssum + npts
+  let ptsmax = ptsmax*(ptsmax ge npts) + npts*(npts gt ptsmax)
+  let vbf = v(vhar_p) - v(vhar_n)
+  meas tran vb0 find vbf at=$&tr
+  meas tran vb1 find vbf at=$&ta
+  meas tran ttr when v(xk.trig)=$&vh rise=1
+  let ratio = abs(vb1)/abs(vb0)
+  meas tran resv find v(xk.res) at=$&ta
+  let resn = resv gt vh
+  let early = (resn + dirb) eq 1
+  let w_us = (tf - tr)*1e6
+  echo "cal: flip $&nf, state $&dp, code $&code, CAL_DONE $&cd, width $&w_us us, RES $&resn, early $&early, ratio $&ratio, points $&npts"
+  if nf lt 7
+    echo "ratio_$&nf = $&ratio"
+    if early = 0
+      let code = code - under
+    end
+    let under = floor(under/2)
+    let code = code + under
+  else
+    let t_trig_us = (ttr - tleadc)*1e6
+    echo "code = $&code"
+    echo "ratio = $&ratio"
+    echo "w_frozen_us = $&w_us"
+    echo "t_trig_us = $&t_trig_us"
+  end
+  let dirb = 1 - dirb
+  let nf = nf + 1
 end
+echo "pts_max = $&ptsmax"
+echo "pts_total = $&ptssum"
 .endc
 .end

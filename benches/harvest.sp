@@ -5,13 +5,15 @@
 * transistors: benches/cosim/kf_ctrl_cosim.spice).
 *
 * Timeline: supplies ramp in 10 us, RST_N rises at 50 us; the reference starts and READY
-* rises; each half period of the 200 Hz tone gives one flip, the first six calibrate the
-* code (flips at 2.5 ... 15 ms), the code is frozen from about 16 ms on. Measured with
-* flipping: 17.6 to 20.1 ms, the half period after the first flip with the frozen code
-* (17.5 ms), with the next one (20 ms). FLIP_EN falls at 20.2 ms; measured without flipping:
-* 22.6 to 25.1 ms, the half period after the first zero crossing without a flip. The bridge
-* and the flip path are symmetric and the bridge clamps VBF every half period, so a half
-* period is the steady state.
+* rises; kf_ctrl leaves reset once POR_N has risen too (1.0 to 2.1 ms after the ramp over
+* the corners), so the search's first flip is at the crossing at 2.5 ms or, where POR_N is
+* later, at 5 ms; each half period of the 200 Hz tone gives one flip, six calibrate the code,
+* which is frozen at about 15.6 or 18.1 ms. Measured with flipping: 20.1 to 22.6 ms, the
+* half period after a flip with the frozen code (20 ms) at every corner, with the next one
+* (22.5 ms); a run whose CAL_DONE rose after 20 ms prints no figure with flipping.
+* FLIP_EN falls at 22.7 ms; measured without flipping: 25.1 to 27.6 ms, the half period
+* after the first zero crossing without a flip. The bridge and the flip path are symmetric
+* and the bridge clamps VBF every half period, so a half period is the steady state.
 *
 * Figures: p_flip_uw, p_noflip_uw, gain, p_supply_uw (VHIGH and VDD after the freeze,
 * with kf_ctrl's own logic from the Liberty, see below), code (the frozen
@@ -22,7 +24,7 @@
 * (scripts/ratings.py). The logic
 * prints each code it takes and a progress line every simulated millisecond ("ctrl: ...").
 * tmax is the step limit (2 us; `--at tmax=0.2u` for the check at a ten times smaller one).
-.param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=20.2m tmax=2u
+.param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=22.7m tmax=2u
 .csparam tmax={tmax}
 .include benches/fixture.inc
 .include build/rtl/kf_ctrl_power.inc
@@ -32,7 +34,7 @@
 save v(vdd) v(vhar_p) v(vhar_n) v(vrect) i(vs) i(vh) i(vd) v(cald) v(vhs) v(vds)
 save v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(xk.flip) v(xk.ready)
 .include build/ratings/harvest_save.inc
-tran 1u 25.1m 0 $&tmax
+tran 1u 27.6m 0 $&tmax
 let time_points = length(time)
 print time_points
 * the start-up's share of them (the supplies' ramp and the reference's start, first 15 us)
@@ -42,8 +44,8 @@ print pts_startup
 let vh = v(vdd)[length(time) - 1]/2
 * harvested power: what the macro delivers into the 3.0 V node, i.e. into the sink
 let p_sink = v(vrect)*i(vs)
-meas tran pf avg p_sink from=17.6m to=20.1m
-meas tran pn avg p_sink from=22.6m to=25.1m
+meas tran pf avg p_sink from=20.1m to=22.6m
+meas tran pn avg p_sink from=25.1m to=27.6m
 let p_flip_uw = pf*1e6
 let p_noflip_uw = pn*1e6
 let gain = pf/pn
@@ -52,7 +54,7 @@ let gain = pf/pn
 * supply current: p_ctrl_uw, its leakage and clock power from the kit's typical Liberty
 * (build/rtl/kf_ctrl_power.inc, made by scripts/ctrl_power.py)
 let p_sup = -(v(vhs)*i(vh) + v(vds)*i(vd))
-meas tran ps avg p_sup from=17.6m to=20.1m
+meas tran ps avg p_sup from=20.1m to=22.6m
 let p_supply_macro_uw = ps*1e6
 let p_ctrl_uw = p_ctrl
 let p_supply_uw = p_supply_macro_uw + p_ctrl_uw
@@ -91,7 +93,7 @@ let tb = time[1,n-1]
 let rises = fb*(1 - fa)
 let flips_total = mean(rises)*(n - 1)
 print flips_total
-if (t_ready gt 0) and (t_cal gt 0)
+if (t_ready gt 0) and (t_cal gt 0) and (t_cal lt 20m)
   let win = (tb gt t_ready)*(tb lt t_cal)
   let cal_flips = mean(rises*win)*(n - 1)
   print cal_flips
@@ -118,7 +120,7 @@ if (t_ready gt 0) and (t_cal gt 0)
   print p_ctrl_uw
   print p_supply_uw
 else
-  echo "harvest: READY or CAL_DONE never rose: no figure with flipping"
+  echo "harvest: READY or CAL_DONE never rose, or CAL_DONE rose after 20 ms: no figure with flipping"
 end
 .include build/ratings/harvest_meas.inc
 .endc

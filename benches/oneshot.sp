@@ -7,7 +7,8 @@
 * input (standing for the logic), 10 fF for the residue comparator's strobe input and 20 fF
 * estimated wire load. D5..D0 count 0..63, one code a slot of 9.5 us, each bit from a bench
 * source through 1 kohm with 10 ns edges; TRIG rises 1 us into each slot (1 kohm, 10 ns
-* edges, 50 ns high).
+* edges, 50 ns high, a repeated PWL source). CAL_DONE high (frozen) unless the deck
+* parameter frozen is 0 (searching: the half unit on).
 * Figures: w0_us, w32_us, w63_us (FLIP's width at VDD/2 at codes 0, 32, 63), step_min_ns
 * (the smallest increase of FLIP's width from one code to the next over the 63 steps),
 * step_max_ns, bad_pulses (pulses missing or out of their slot; any voids the widths), and
@@ -15,8 +16,15 @@
 * idle current and the charge of one pulse), time_points (accepted time points of the
 * run), pts_pulse (time points a pulse: the run's over its 64 pulses), tmax_ns (the step
 * limit); and FLIP's width at each code, one line a code, to compare runs.
-* Deck parameter tmax: the step limit (`--at tmax=50n,5n` shows the widths at the bench's
-* limit and at one ten times smaller).
+* Deck parameters: tmax, the step limit (`--at tmax=50n,5n` shows the widths at the bench's
+* limit and at one ten times smaller); frozen (`--at frozen=0,1` gives the widths while
+* searching and once frozen, from which the half unit's worth in codes follows).
+* Cost: 379-393 time points a pulse (24,300-25,200 a run) and 97-115 CPU s a run (30
+* mismatch samples at each corner), against the plan's 80 a pulse: the widths rest on the
+* start transients of the ramp, the level and the bias line, which a larger step limit or
+* looser tolerance integrates with errors of 10-37 ns (doc/notes/oneshot-point-budget.rst).
+* At tt the 64 widths at the 50 ns limit and at 5 ns agree within 1.0 ns (the 5 ns run
+* longer by 0.32-1.00 ns; 131,610 time points).
 
 .param t0 = 5u
 .param ts = 9.5u
@@ -34,8 +42,10 @@ xref ibz ibos ready por_n vhigh vdd 0 kf_ref
 * IBZ goes to the zero-crossing comparators' input diode (a PMOS diode, W/L = 1/20)
 xpz  ibz ibz vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xdut trig d0 d1 d2 d3 d4 d5 cald flip ibos vddo 0 kf_oneshot
-* frozen: CAL_DONE high (no half unit)
-vcd cald 0 {vdd}
+* CAL_DONE: frozen = 1 (the default, no half unit) or 0 (searching, the half unit on);
+* `--at frozen=0,1` gives both
+.param frozen = 1
+vcd cald 0 {frozen*vdd}
 
 * codes: bit i high for 2^i slots, low for 2^i slots (a binary count, one code a slot)
 vb0 s0 0 pulse(0 {vdd} {t0 + 1*ts} 10n 10n {1*ts - 10n} {2*ts})
@@ -50,7 +60,11 @@ rb2 s2 d2 1k
 rb3 s3 d3 1k
 rb4 s4 d4 1k
 rb5 s5 d5 1k
-vtr st 0 pulse(0 {vdd} {t0 + 1u} 10n 10n 50n {ts})
+* TRIG as a repeated PWL, not a periodic PULSE: at step limits of 1 us and more ngspice
+* lost the periodic source's breakpoints in some slots and stepped over the whole 70 ns
+* TRIG pulse (13 of 64 slots without a pulse at a 1 us limit); each PWL corner is a
+* breakpoint (doc/notes/oneshot-trig-breakpoints.rst)
+vtr st 0 pwl(0 0 1u 0 1.01u {vdd} 1.06u {vdd} 1.07u 0 {ts} 0) td={t0} r=0
 rtr st trig 1k
 
 * FLIP's next stage
@@ -70,8 +84,8 @@ cwl  flip 0 20f
 .nodeset v(xdut.q)=0 v(xdut.a)={vdd}
 
 * Time steps: trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast):
-* with it the 64 widths at the 50 ns step limit agree with those at 5 ns within 1.1 ns at tt
-* and 1.0 ns at ff_hot; without it, within 6.3 ns at tt and 7.0 ns at ff_hot (about 2 ns on
+* with it the 64 widths at the 50 ns step limit agree with those at 5 ns within 1.0 ns at tt
+* (the present cell; 1.1 ns at tt and 1.0 ns at ff_hot with the cell before it); without it, within 6.3 ns at tt and 7.0 ns at ff_hot (about 2 ns on
 * average), the ramp and the level then differing by about 1% between the two runs
 * (doc/notes/oneshot-step-limits.rst). The one-shot's state no longer depends on it: its
 * run and arm nodes change only as TRIG and the trip drive them. The code-to-code steps

@@ -4,23 +4,37 @@
 * node, RUN (a TRIG edge while RUN is high, or TRIG held high, does nothing:
 * non-retriggerable). RUN opens the ramp reset and switches on I0 (13 units) plus the DAC
 * (2^i units for each bit whose D_i = 0: the DAC takes ~DELAY) into the MIM ramp capacitor
-* C, and a copy of I0 (14 units) into R (kf_rxhigh), the compare level LEV = 14*Iu*R. The
+* C, and a copy of I0 (14 units) into R, the compare level LEV = 14*Iu*R. The
 * NMOS-input comparator trips when RAMP crosses LEV and clears the latch, so
 *     W = C*LEV/((13 + n)*Iu) = R*C * 14/(13 + n),  n = 63 - DELAY
-* W(63) = R*C*14/13, about 5 us, W(0) = R*C*14/76, about 0.7 us at typical: Iu (the
-* reference current) and the reference's own R cancel. I0 is 13 units, not 15 (63*Iu =
-* 4.85*I0, ratio 5.85 rather than 5.2): R*C spreads 2.0:1 over the corners, mismatch moves
-* W by about 2% (1 sigma) and the comparator adds a fixed delay, which left no window at 5.2
+* W(63) = R*C*14/13, about 5.2 us, W(0) = R*C*14/76 plus the start transients, about
+* 0.63 us at typical: Iu (the reference current) and the reference's own R cancel. I0 is
+* 13 units, not 15 (63*Iu = 4.85*I0, ratio 5.85 rather than 5.2): R*C spreads 2.0:1 over
+* the corners with R of xhigh_po alone, mismatch moves W by about 2% (1 sigma) and the
+* comparator adds a fixed delay, which left no window at 5.2
 * (doc/notes/oneshot-dac-ratio.rst).
+* R is a parallel pair with opposite temperature coefficients, xhigh_po (kf_rxhigh, about
+* -2.5e-3/K) and high_po (+0.514e-3/K, which ngspice applies) of 0.206 times its value, so
+* R holds within +-0.1% over 0-70 C at each res corner and W at a fixed code follows the
+* comparator's delay only (the design review's S1; doc/notes/oneshot-temperature.rst).
 * Unit source: two PMOS W/L = 2/20 in series (W/L 1/20 overall, the same as the IBOS input
 * diode, 1:1, about 20 nA), Vsg about 1.1 V, moderate-to-strong inversion, 80 um2 of gate:
 * 1.6% current mismatch (1 sigma), so the MSB (32 units) against the 31 below it is within
 * 0.37 LSB at 3 sigma (a single 1/20 device gave 3%: doc/notes/oneshot-unit-mismatch.rst).
 * Each unit is its own instances so that each gets its own mismatch draw.
 * Between pulses the unit drains are switched off at the group switches; the gate line IBOS
-* stays biased by the reference, so a pulse starts without waiting for the bias.
-* Headroom at ss_cold (VDD 1.62 V): LEV is about 0.8-0.9 V; a unit stays within 3% of its
-* current with its drain up to VDD - 0.3 V (1.3 V), so the ramp current holds beyond LEV.
+* stays biased by the reference, so a pulse starts without waiting for the bias. The
+* drains sit at VDD between pulses, and their charge lifts RAMP and LEV and pulls IBOS
+* down as a pulse starts: the short widths rest on those transients
+* (doc/notes/oneshot-point-budget.rst).
+* While the search runs (CAL_DONE low) a half unit adds to the ramp, so that code D is as
+* wide as code D - 1/2 once frozen (the design review's S2 and T1).
+* Headroom: with R flat, LEV follows the reference current, which rises about 1.5:1 from
+* 0 to 70 C. At code 63, settled, LEV is 0.77 V at ss_cold (the comparator's tail node then
+* at 10 mV: the trip needs 17 mV of overdrive, about 150 ns), 0.98 V at tt and 1.31 V at
+* ff_hot; at 70 C with VDD 1.62 V it is 1.09-1.29 V (ss to ff), where a unit stays within
+* 3% of its current with its drain up to VDD - 0.3 V, and W(63) at ff, 70 C reads 0.25%
+* shorter at 1.62 V than at 1.98 V (probe runs at one code, schematic).
 * Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
 .subckt kf_oneshot TRIG D0 D1 D2 D3 D4 D5 CAL_DONE FLIP IBOS VDD VSS
 
@@ -63,17 +77,26 @@ xpis12 PI12 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 p
 * switch: W/L = 1/0.5, a few tens of kohm on, under 50 mV at 0.7 uA (bit 5)
 xsi0  RAMP RUNB SI0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* ---- half unit while the search runs (CAL_DONE low): two units in series (four devices of
-* the unit's size, so W/L 1/40 overall, half a unit's current), switched onto the ramp while
-* RUN and not CAL_DONE. It makes code D during the search as wide as code D - 1/2 once
-* frozen, so "early: keep" ends within half a code of the optimum on either side
-* (the kimflip architecture, section 4)
+* ---- half unit while the search runs (CAL_DONE low): three unit-size devices in series
+* (W/L 1/60 overall: 0.656 of a unit's DC current, a DC run at 27 C at each process), on
+* the ramp for as long as CAL_DONE is low, between pulses too, where the ramp's reset takes
+* its 13 nA (24 nW while searching, nothing once frozen). It makes code D during the search
+* as wide as code D - 1/2 once frozen, so "early: keep" ends within half a code of the
+* optimum on either side (the kimflip architecture, section 4). Kept in saturation between
+* pulses, it gives no charge to the ramp or the gate line as a pulse starts, which the
+* DAC's units do (their drains sit at VDD between pulses); that start charge makes a frozen
+* code step near the codes the search ends on (36-56) about 1.25 times a unit's DC share.
+* So a true half of a unit (four devices in series, 0.489 of a unit's DC current) moved the
+* width by only 0.38-0.40 of a code there, and three devices move it by 0.525-0.556 (0.34
+* to 0.62 at codes 1, 32 and 63; 0.44-0.60 over codes 36-56 in five mismatch samples at
+* ff_hot). Switched with RUN as the units are, the four devices (twice a unit's channel
+* area, three inner nodes) sat at VDD between pulses and gave the ramp twice a unit's start
+* charge: 0.57-0.78 of a code (doc/notes/oneshot-half-unit-charge.rst).
 xph0  SH  IBOS PH0 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xph1  PH0 IBOS PH1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xph2  PH1 IBOS PH2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xph3  PH2 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-xsh   RAMP GH SH VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xgh   CAL_DONE RUN VSS VSS VDD VDD GH sky130_fd_sc_hd__nand2b_1
+xph2  PH1 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* switch: W/L = 1/0.5, on while CAL_DONE is low
+xsh   RAMP CAL_DONE SH VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ---- DAC: bit i is 2^i unit sources into node SDi, switched on while RUN and D_i = 0
 * (gate GDi = D_i or not RUN, from a nand2b)
@@ -222,10 +245,10 @@ xpds5_31 PD5_31 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.
 xsd5  RAMP GD5 SD5 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 xgd5  D5 RUN VSS VSS VDD VDD GD5 sky130_fd_sc_hd__nand2b_1
 
-* ---- ramp capacitor: MIM 30.4 x 30.4 um, about 1.85 pF with its edges: W(63) = R*C*14/13,
-* set so that W(0) at ss_cold and W(63) at ff_hot keep about the same margin to their rows
-xc    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=30.4 l=30.4
-* reset: holds RAMP at VSS between pulses; W/L = 1/0.5 empties 1.85 pF from 1 V in < 0.1 us
+* ---- ramp capacitor: MIM 28.7 x 28.7 um, about 1.65 pF with its edges: W(63) = R*C*14/13;
+* with R 12% above the 2.7 Mohm of xhigh_po alone, C is 12% smaller for the same R*C
+xc    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+* reset: holds RAMP at VSS between pulses; W/L = 1/0.5 empties 1.65 pF from 1 V in < 0.1 us
 xmr   RAMP RUNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
 * ---- compare level: a copy of I0 (14 units) through R, switched on while RUN
@@ -258,14 +281,22 @@ xpls12 PL12 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 p
 xpl13  SLV IBOS PL13 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xpls13 PL13 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xslv  LEV RUNB SLV VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* R: w = 0.35 um, l = 365 um, about 2.7 Mohm: LEV = 14*Iu*R, about 0.8 V at 27 C, which
-* leaves the level units saturated at VDD 1.62 V with 30% more current; R*C = 4.5 us.
-* (Measured, tt: the level units' drains, at VDD between pulses, share their charge onto
-* LEV as a pulse starts, 1.74 V; at code 63 it settles to 0.876 V within about 1 us, at
-* code 0 it is still 1.19 V 0.7 us in, near the trip: doc/notes/oneshot-state-latch.rst.)
-xrl   LEV VSS VSS kf_rxhigh w=0.35 l=365
+* R: xhigh_po w = 0.35, l = 2409 um (17.7 Mohm) in parallel with high_po w = 0.35,
+* l = 3653 um (3.64 Mohm): 3.015 Mohm at 27 C (2.569 and 3.439 at res low and high). Over
+* 0-70 C (DC runs at 0, 10, 27, 35, 50, 70 C): 3.0154-3.0163 Mohm at nom, 3.4356-3.4410 at
+* high, 2.5680-2.5732 at low, within +-0.1%. Parallel, not in series: the kit's xhigh_po
+* body falls to zero resistance and below at some 700 V across a 74 um piece, and a series
+* pair's middle node, which no junction holds, went there in one mismatch sample (ff_hot,
+* CAL_DONE low: the node at -3,619 V, LEV at 4.0 V, FLIP held high for good;
+* doc/notes/oneshot-temperature.rst); in parallel both ends of each resistor are LEV and
+* VSS. R is 12% above the 2.7 Mohm of the earlier R: with R flat, LEV at ss_cold would
+* otherwise fall to 0.68 V, where the comparator's tail had 3 mV and the trip needed 39 mV
+* of overdrive (390 ns at code 63).
+xrl   LEV VSS VSS kf_rxhigh w=0.35 l=2409
+xrh   LEV VSS VSS sky130_fd_pr__res_high_po w=0.35 l=3653
 
-* ---- comparator: NMOS input pair (LEV about 0.8 V leaves the tail about 0.2 V at ss_cold)
+* ---- comparator: NMOS input pair (LEV 0.76 V at ss_cold leaves the tail about 10 mV: the
+* trip then takes about 17 mV of overdrive, about 150 ns at code 63)
 * NMOS bias: one unit, always on, into the NMOS diode NB (20 nA, kept between pulses)
 xpnb  NB IBOS PN VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xpnbs PN IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

@@ -12,7 +12,8 @@
 * current in a diode-connected PMOS to VDD). READY (VDD level) rises once the reference
 * current flows and VHIGH exceeds a threshold of 3.8-4.2 V at tt over 0-70 C (the plan:
 * 4.3 V; it must stay below the 4.5 V supply minimum at ss, 0 C:
-* doc/notes/ref-ready-stack.rst).
+* doc/notes/ref-ready-stack.rst). POR_N (VDD level), kf_ctrl's power-on reset, rises once
+* VDD has been valid for 0.56-2.35 ms, whichever supply came first (its section below).
 * Nodes: G = NMOS gate line (M1 diode), PG = PMOS gate line (MP2 diode), S = M2 source.
 * Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
 .subckt kf_ref IBZ IBOS READY POR_N VHIGH VDD VSS
@@ -71,6 +72,86 @@ xmni ZB  Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * READY driven by a logic inverter on VDD
 xinv ZB  VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_1
 
-* ---- POR_N, kf_ctrl's VDD power-on reset (first cut: it follows READY)
-xpor ZB  VSS VSS VDD VDD POR_N sky130_fd_sc_hd__inv_1
+* ---- POR_N: kf_ctrl's VDD power-on reset, on the VHIGH side with the reference's currents
+* (the kimflip architecture, section 5, power-up). Low while VDD is under the detector's
+* trip, and for a delay after it; falls again when VDD drops under the trip less its
+* hysteresis. Trip (VDD rising / falling): 1.51 / 1.34 V at ss, 0 C; 1.10 / 0.91 V at ff,
+* 70 C. POR_N rises 0.56-2.35 ms after VDD reaches 1.62 V (corners at 0 and 70 C, and 10
+* mismatch samples at ff_hot and at ss_cold), so at least two clock periods (2 x 250 us)
+* (benches/ref.sp; doc/notes/powerup-por.rst). Static current once VDD is valid: the
+* detector's quarter current and two sinks of 0.3-0.8 nA (0.031 uW more at tt, 27 C).
+* Ratings: no device takes the whole of VHIGH. NMOS cascodes with their gate on VT (the
+* READY stack's top, 3.0-3.4 V) keep every node that swings to VHIGH (DV, HI, DL, DT) off
+* the gates and drains of the devices below them, whose nodes (DVN, HIN, DLN, DTN) stop at
+* VT less a threshold (2.2-2.7 V); the logic that makes RST runs on MR, about 2.1 V. The
+* largest gate voltage is XNS's gate to drain, VHIGH less G (4.9 V at ff, 70 C, 5.5 V).
+* Detector: XNVA (gate on VDD) sits on the diode XNVB, so VDD must exceed Vgs(A) + Vgs(B)
+* (A with body effect) at the load current to pull DVN down: DVN is high while VDD is
+* invalid. Load: four units of MP1's size in series, about a quarter of the reference
+* current (3.5-7 nA); equal units because the kit's widths are not linear.
+xpl1 PL1 PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpl2 PL2 PG  PL1   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpl3 PL3 PG  PL2   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpl4 DV  PG  PL3   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* cascodes W/L 0.42/0.5, the smallest: they carry nA, and their small gate capacitance
+* limits what a swing of DV, HI, DL or DT couples into VT
+xcv  DV  VT  DVN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* XNVA W/L 4/1 and XNVB 10/1: wide and short so that the two gate drops at a few nA stay
+* under the supply minimum at ss, 0 C (1.51 V; W/L 1/4 each gave 1.88 V); 4 and 10 um2
+* keep their mismatch to a few mV (sigma of the trip about 9 mV)
+xnva DVN VDD DS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
+xnvb DS  DS  VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+* hysteresis: while DVN is high (VDD invalid) XNH passes one unit of the reference current
+* (MP1's size, 15-31 nA) into DS, which lifts DS and so the trip by 0.17-0.2 V; it flows
+* only while VDD is invalid. HIN: DS while VDD is invalid, about 2.3 V while it is valid.
+xph  HI  PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xch  HI  VT  HIN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xnh  HIN DVN DS    VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* MR, the supply of RST's inverter: a follower from VT with a sink of W/L 1/20 from G
+* (0.3-0.8 nA), about 2.1 V; CMR 0.2 pF gives RST's edges their charge (without it MR fell
+* to 1.2 V at RST's rise and RST fell back: doc/notes/powerup-por.rst)
+xmr  VHIGH VT MR   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmrs MR  G   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xcmr MR  VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* RST = not HIN, on MR (PMOS in its own n-well on MR): MR while VDD is invalid, 0 V while
+* it is valid. The switches take RST, a clean 0 V, and empty to VSS through cascodes (switches
+* with their source on DS dumped the capacitor's charge into the detector, which chattered:
+* doc/notes/powerup-por.rst). With no reference current yet, VT, MR and RST are low and the
+* capacitors hold DL and DTN at VSS: POR_N low.
+xpr  RST HIN MR    MR    sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xnrs RST HIN VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* delay: four units in series (a quarter of the reference current, as the detector's load)
+* charge CD from VSS; while RST is high XNR takes that current instead
+xpd1 PD1 PG  VHIGH VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpd2 PD2 PG  PD1   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpd3 PD3 PG  PD2   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xpd4 DL  PG  PD3   VHIGH sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* CD 31 x 31 um (about 1.9 pF): the shortest delay, ff at 70 C with the most current, the
+* lowest end level and cap low, is 0.56-0.75 ms with mismatch, above two clock periods; ss
+* at 0 C gives 2.0-2.35 ms
+xcd  DL  VSS sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+* XNR W/L 0.42/20: empties CD in about 7 us, slowly enough that the swing couples little
+* into VT through XCL
+xcl  DL  VT  DLN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xnr  DLN RST VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* end of the delay: XPT, a copy of the READY stack's top diode (own n-well on its source
+* DL), gate on the stack's tap T3 (1.93-2.19 V), conducts once DL is about one stack diode
+* above T3 (2.8-3.2 V: independent of VHIGH, as the delay must be); it then outweighs XNS
+* (W/L 1/20 from G, 0.3-0.8 nA) and lifts DT. XNS also holds DT at VSS during the delay.
+xpt  DT  T3  DL    DL    sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xns  DT  G   VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* DTN follows DT up to about 2.3 V; XNT (slow, as XNR) pulls it and DT down while RST is high
+xctc DT  VT  DTN   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+xnt  DTN RST VSS   VSS   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* CT 18 fF: keeps DTN at VSS while nothing drives it (VHIGH absent)
+xct  DTN VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* level shift down as for READY: a thick-oxide inverter on VDD; DTN (0 to about 2.3 V) is
+* above VDD when high, so its PMOS is off
+xmpp PB  DTN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmnp PB  DTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* XNPU passes VDD to PB while RST is high (up to about 1 V), also below the thick PMOS's
+* threshold (about 1 V), so POR_N is low from the VDD where the kit inverter works
+xnpu VDD RST PB  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* POR_N driven by a logic inverter on VDD, as READY
+xpor PB  VSS VSS VDD VDD POR_N sky130_fd_sc_hd__inv_1
 .ends kf_ref

@@ -15,10 +15,10 @@ subcircuit    ports, in order                                                   
 ============= ==================================================================== =========================
 kf_bridge     VHAR_P VHAR_N VRECT FWD VDD VSS                                      VRECT (S_OUT driver)
 kf_zcd        VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS                             VDD
-kf_oneshot    TRIG D0 D1 D2 D3 D4 D5 FLIP IBOS VDD VSS                             VDD
+kf_oneshot    TRIG D0 D1 D2 D3 D4 D5 CAL_DONE FLIP IBOS VDD VSS                    VDD
 kf_flipsw     FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS                          VHIGH
 kf_residue    STROBE LX VHAR_N RES VHIGH VDD VSS                                   VHIGH
-kf_ref        IBZ IBOS READY VHIGH VDD VSS                                         VHIGH
+kf_ref        IBZ IBOS READY POR_N VHIGH VDD VSS                                   VHIGH
 kf_rxhigh     R0 R1 SUB (params w, l)                                              device wrapper
 kf_ctrl       synthesised from rtl/kf_ctrl.sv, co-simulated in the macro's benches VDD
 ============= ==================================================================== =========================
@@ -38,6 +38,9 @@ Signals
   (non-retriggerable); TRIG held high gives no second pulse, and a TRIG already high at
   power-up is no edge. FLIP follows TRIG by about 10 ns at tt.
 - D0..D5 (VDD): DELAY[5:0]; the width grows with the code (the DAC takes ~DELAY).
+- CAL_DONE (VDD, from kf_ctrl into kf_oneshot): low while the search runs; the one-shot then
+  adds half a unit of ramp current, so code D is as wide as code D - 1/2 once frozen and the
+  search's "early: keep" ends within half a code of the optimum on either side.
 - FLIP (VDD, from kf_oneshot): the flip pulse. FLIP_G = FLIP and not KILL drives
   kf_flipsw; FLIP itself is the residue comparator's STROBE, and holds both zero-crossing
   comparators in their reverse state (ZC high) until 15-21 us after it falls.
@@ -47,3 +50,7 @@ Signals
   switch current.
 - READY (VDD, from kf_ref): high once the reference current exceeds half its value and
   VHIGH exceeds 4.3 V.
+- POR_N (VDD, from kf_ref into kf_ctrl): the VDD power-on reset. Low while VDD is below its
+  valid level (detected on the VHIGH side with hysteresis) and for at least two clock
+  periods after VDD becomes valid; kf_ctrl is reset while RST_N, READY or POR_N is low, so
+  its registers start from reset whichever supply comes first.

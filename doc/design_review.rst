@@ -186,8 +186,12 @@ one ten times smaller (``doc/runs.rst``).
    * - F5
      - The reference bench took 28 CPU minutes at ss_cold, 0 C.
      - CI time
-     - Not yet taken (the next step).
-     - ``ref`` in CI at every corner; the bench's minutes limit bounds it.
+     - The bench's own 1 F loop-break capacitors sat in the transient too, a conductance
+       of about 1e7 S beside nA devices: Newton failed at most steps (22-26 iterations a
+       point, a quarter of the steps rejected). They are 1 pF in the transient and set to
+       1 F by ``alter`` before the ac analysis (doc/notes/ref-bench-break-capacitors.rst).
+     - ``ref`` in CI at every corner, 0 and 70 C: about 3,300 time points and 12 CPU s a
+       run (it prints its time points), the same start-up and loop-gain figures.
    * - F6
      - Every co-simulated 25 ms run stalled between 3.0 and 3.125 ms, where VHAR_N reaches
        VRECT after the first flip.

@@ -1,0 +1,51 @@
+One-shot bench: 80 time points a pulse not reached
+==================================================
+
+Seen
+  benches/oneshot.sp at tt, nominal, schematic, the cell before the temperature-stable R
+  and the half unit's change (the deck that ``signoff sim benches/extra.toml oneshot
+  --corner tt --samples 0`` writes, rerun with plain ngspice with the step limit, the
+  tolerance and the integration method changed; CPU is one thread's user time). The widths
+  are compared, code by code, with the same deck at a 5 ns step limit and trtol 1 (2,063
+  points a pulse, 299 CPU s; w0 0.7381, w63 5.1595 us, step_min 8.81 ns):
+
+  ================================  ==============  ======  ==========================
+  step limit, options                points a pulse  CPU s   widths against 5 ns (max)
+  ================================  ==============  ======  ==========================
+  50 ns, trtol 1 (the bench)         393             101     1.1 ns
+  1 us, trtol 1                      243             111     3.3 ns
+  100 ns, default trtol (7)          183             77      11.5 ns
+  2 us, default trtol                112             74      13.6 ns
+  1 us, trtol 20                     87              69      36.6 ns, step_min -4.2 ns
+  1 us, Gear, default trtol          167             97      14.8 ns
+  1 us, Gear, trtol 1                331             125     5.4 ns
+  ================================  ==============  ======  ==========================
+
+  (The first row and the 5 ns run with TRIG from the bench's periodic pulse source, the
+  others with the repeated PWL source that replaced it: with the pulse source the 1 us runs
+  lost pulses, doc/notes/oneshot-trig-breakpoints.rst.) A point costs 4 ms at the 50 ns
+  limit and 9-12 ms at 1-2 us (more Newton iterations and rejected steps a point), so no
+  setting came under 68 CPU s a run. At 1 us and the default trtol a slot's 114 points
+  fall into about 15 after the code edges (the step grows again from 1 ns after each
+  10 ns edge's breakpoints), 45 around TRIG and the pulse's start, 50 in the 0.5 us after
+  the trip (the ramp's and the level's discharge, FLIP and RUN ringing about 0 V for a few
+  points) and 6 while idle.
+
+Cause
+  The width does not come from a linear ramp meeting a settled level. As a pulse starts,
+  the unit drains (at VDD between pulses) put their charge onto RAMP (0.1-0.5 V) and LEV
+  (to 1.5-1.6 V at tt, about 0.8 V settled), and the units' channels pull the gate line
+  IBOS down by about 40 mV (0.665 to 0.625 V at tt), which then recovers over tens of us.
+  LEV settles through R and its capacitance while the ramp runs: at code 0 it is still
+  about 0.4 V above its final value at the trip. At code 63 the ramp rises 0.16 mV a ns,
+  so 1 mV of LEV is 6 ns of width: LEV and IBOS must be integrated to about 0.03% through
+  their settling, which large steps at loose tolerances do not do (errors of 10-37 ns, in
+  no order from code to code, so step_min goes negative).
+
+Where it stands
+  Not fixed: the bench keeps its 50 ns step limit and trtol 1 (about 393 points a pulse,
+  100 CPU s a run). The plan's 80 points a pulse needs a one-shot whose ramp and level
+  carry no start transient, so that the width follows from straight segments: units that
+  stay in saturation between pulses (as the half unit now does) would do it, but the DAC's
+  and the level's 90 units at 20 nA are 3.2 uW at 1.8 V against the one-shot's 0.3 uW.
+  The device count (about 200 thick-oxide MOS, two a unit) was not cut either.

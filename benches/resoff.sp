@@ -8,11 +8,12 @@
 * through 100 ohm with 1 ns edges; VHIGH and VDD through 10 ohm. RES is read 140 ns after
 * STROBE falls. A binary search over vd (13 decisions, +-250 mV, 0.06 mV at the end) finds
 * the input at which RES changes: the offset, RES = 1 once V(LX) - V(VHAR_N) exceeds it.
-* Two common modes, those of the strobe at the end of a flip: 2.5 V (a flip from VBF = +3 V
-* ends with VHAR_N near +2.6 V, the sweep's direction p) and 0 V (from -3 V, VHAR_N held at
-* VSS by the bridge, direction n). Gear, as the flip-path benches
+* Three common modes, those of the strobe at the end of a flip: 2.5 V (a flip from VBF = +3 V
+* ends with VHAR_N near +2.6 V, the sweep's direction p), 0 V (from -3 V, VHAR_N held at
+* VSS by the bridge, direction n) and -0.5 V (a late opening from -3 V drives VHAR_N below
+* VSS, doc/notes/residue-negative-common-mode.rst). Gear, as the flip-path benches
 * (doc/notes/residue-trapezoidal-decision.rst).
-* Printed: off_cm25_mv, off_cm0_mv (mV).
+* Printed: off_cm25_mv, off_cm0_mv, off_cmneg_mv (mV).
 
 VVH VHS 0 {vhigh}
 RVH VHS VHIGH 10
@@ -38,9 +39,10 @@ CW5 RES 0 10f
 .control
 save v(res)
 * every vector that lives across a transient is made here, before the first one
-let cms = vector(2)
+let cms = vector(3)
 let cms[0] = 2.5
 let cms[1] = 0
+let cms[2] = -0.5
 let lo = 0
 let hi = 0
 let vdx = 0
@@ -49,7 +51,7 @@ let vc = 0
 let off = 0
 let k = 0
 let j = 0
-while k < 2
+while k < 3
   let vc = cms[k]
   let lo = -0.25
   let hi = 0.25
@@ -71,8 +73,12 @@ while k < 2
   let off = (lo + hi)/2*1e3
   if k = 0
     echo "off_cm25_mv = $&off"
-  else
+  end
+  if k = 1
     echo "off_cm0_mv = $&off"
+  end
+  if k = 2
+    echo "off_cmneg_mv = $&off"
   end
   let k = k + 1
 end

@@ -57,10 +57,11 @@
 *     lx_settle_us     opening to LX within 0.1 V of VHAR_P for good (<= 1 us)
 *   the device ratings of every run: "rating:" lines (build/ratings/sweep_meas.inc, made by
 *   `make ratings`), which scripts/ratings.py turns into v_gate_max and v_drain_max
-* Deck parameters: roff_p, roff_n (the residue comparator's 3-sigma offsets at the two common
-* modes, 6.3 mV at 2.5 V and 15.1 mV at 0 V: the largest of the three corners, ff_hot, from
-* `signoff sim benches/extra.toml resoff --corner C --samples 30`; the plan's budget is
-* 5 mV), tmx.
+* Deck parameters: roff_p, roff_n (the residue comparator's 3-sigma offsets, 6.3 mV at
+* 2.5 V in for flips from +3 V and 15.1 mV at 0 V in for those from -3 V: the largest of the
+* three corners, ff_hot, from the resoff bench, 30 samples a corner, with the cell's tail
+* reset device at W 10 um; with W 20 um the CI bench resoff reads 6.6 and 16.1 mV, 3 sigma
+* about the mean; the plan's budget is 5 mV), tmx.
 * The search's rule is kf_ctrl's: keep both equal when either changes.
 
 .param roff_p = 6.3m

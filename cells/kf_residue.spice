@@ -28,10 +28,9 @@
 * stays under 5.5 V at VHIGH 5.5 V.
 *
 * Input pair: PMOS in their own n-well tied to their common source CS (the inputs reach
-* -0.8 V: with the n-well on VHIGH |Vgb| would reach 6.3 V). Offset (resoff bench, 30
-* samples, 1 sigma, 2.5 V / 0 V in): 1.98 / 3.72 mV (tt), 1.78 / 2.83 (ss_cold), 2.10 / 5.03
-* (ff_hot): 3 sigma up to 6.3 / 15.1 mV, over the 5 mV budget (open). Separate instances
-* (not m), so each device has its own mismatch draw.
+* -0.8 V: with the n-well on VHIGH |Vgb| would reach 6.3 V). Offset: the resoff bench, 30
+* samples (figures in doc/runs.rst); its 3 sigma is over the 5 mV budget (open). Separate
+* instances (not m), so each device has its own mismatch draw.
 *
 * Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um; nrd = nrs = 0.29/w.
 .subckt kf_residue STROBE LX VHAR_N RES VHIGH VDD VSS
@@ -71,7 +70,11 @@ XCTB TGB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * ---- comparator core on VHC
 * tail: W/L 20/0.5, about 1.5 mA into the pair at the start of a decision
 XMT CS TG VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
-* input pair (matched, W*L = 80 um2 each), n-well = CS; drains straight onto the outputs
+* input pair (matched, W*L = 80 um2 each), n-well = CS; drains straight onto the outputs.
+* Open: below about -0.3 V in (VHAR_N after a late opening from state B) the pair sits deep
+* in triode, ties O1 and O2 to CS, and no decision is taken (RES reads 1); a 40/2 pair
+* decided there but let the simulator's step seed the decision at ff_hot
+* (doc/notes/residue-negative-common-mode.rst)
 XMI1 O1 LX CS CS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036
 XMI2 O2 VHAR_N CS CS sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036
 * cross-coupled NMOS, the regenerative latch: W/L 32/1 sinks the pair's 0.75 mA a side with

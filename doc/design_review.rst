@@ -166,11 +166,15 @@ one ten times smaller (``doc/runs.rst``).
      - With the one-shot present a time point cost about nine times more (one flip: 18 CPU s
        against 1.3 s without it).
      - CPU of every bench with the one-shot
-     - Not yet cut: the next step sizes the one-shot for its 80-points-a-pulse budget (its
-       units stay separate devices of one size). Measured here: about 400 points a pulse
-       in the oneshot bench, 1.5 CPU minutes a run.
-     - ``make oneshot`` prints its time points and points a pulse (``doc/runs.rst``);
-       the row stays on the pending list.
+     - Found, not cut yet: a pulse's start shares the unit drains' charge onto RAMP and
+       LEV and kicks the bias line, which settle while the ramp runs, so the width needs
+       them integrated to about 0.03%; larger steps at looser tolerances misread widths by
+       11-37 ns, and a point costs 4 ms at 50 ns steps and 9-12 ms at 1-2 us
+       (doc/notes/oneshot-point-budget.rst). The units stay separate devices of one size.
+       About 390 points a pulse and 100 CPU s a run.
+     - CI: ``oneshot`` with 30 samples at each corner (rows pulse_min, pulse_max,
+       pulse_monotonic) prints its points a pulse; row oneshot_points (<= 80) is listed in
+       signoff/pending with its figure.
    * - F4
      - The one-shot's master-slave flip-flop lost or repeated pulses at ff_hot unless the
        step was 0.1 ns; in the macro its RUN rose with TRIG under 0.04 V at every time
@@ -216,3 +220,126 @@ one ten times smaller (``doc/runs.rst``).
      - The ``onset`` event bench at 2 and 0.2 us, both directions; ``flipev`` in both
        directions at 2 and 0.2 us; the harvest bench at tt, ss_cold and ff_hot in CI, each
        run printing its time points (about 22,000).
+
+Second reading of the plan (three cases)
+----------------------------------------
+
+A second reading of the plan and the specification, with no simulation, found three cases.
+Each held for the plan and was checked by a run, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 12 25 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - S1
+     - The width is k*R*C with R of res_xhigh_po alone (-2.47e-3/K, restored by
+       kf_rxhigh): R falls 16% from 0 to 70 C, so a code frozen at one temperature end is
+       0.35 us off at the other and the flip ratio falls to about 0.64-0.72.
+     - breaks row 3 after a temperature change
+     - kf_oneshot's compare resistor is res_xhigh_po in parallel with res_high_po
+       (+0.514e-3/K, which ngspice applies), 3.015 Mohm, flat within +-0.1% over 0-70 C at
+       each resistor corner; a series pair failed first (its middle node found a false
+       solution of the kit's xhigh_po body, doc/notes/oneshot-temperature.rst).
+     - oneshot widths at codes 0, 32, 63 at 0, 27 and 70 C at each corner: within +-1.4%
+       (doc/runs.rst); CI: the ``tswap`` bench and its rows tswap_0to70 and tswap_70to0
+       (the search at one end, the frozen code's flip ratio at the other, tt).
+   * - S2
+     - "Early: keep, late: clear" ends on the largest code that reads early, up to a whole
+       code early; with half a code of comparator offset the frozen code can be 1.5 codes
+       off, 0.019 of flip ratio against the 0.01 of row 4.
+     - breaks row 4 with the allowed offset
+     - Half a unit of ramp current while CAL_DONE is low (kf_oneshot, three unit devices in
+       series, on between pulses too so that it adds no charge at a pulse's start:
+       doc/notes/oneshot-half-unit-charge.rst): 0.53-0.56 of a code at the codes the
+       search ends on.
+     - CI: ``sweep`` (search_loss, and the project rows search_loss_offp and
+       search_loss_offn with the residue comparator's offset forced to its measured
+       3-sigma limits); ``resoff`` (residue_offset_cm0, residue_offset_cm25). The offset
+       is over its 5 mV budget and search_loss_offn misses at ss_cold and ff_hot: listed in
+       signoff/pending.
+   * - S3
+     - At ff the low side's Ron is low enough that the peak forward current may not reach
+       the zero-crossing comparator's falling threshold less its offset: no FWD, no ARMED,
+       a flip only every second crossing (about 60 uW, gain 1.9). Harvest has no mismatch
+       and the old cal tone drove 200 uA.
+     - breaks rows 1 and 2 at ff with offset
+     - Checked, not needed: the low side's drop at the peak current is 60.3 mV (ss_cold),
+       62.4 (tt), 67.4 (ff_hot), far past the -25 mV worst case; kf_bridge and kf_zcd
+       unchanged. The cal bench now uses the specification's 60 uA, 200 Hz harvester.
+     - CI: the ``arming`` bench (bridge, zero-crossing comparators, glue, co-simulated
+       kf_ctrl; each comparator's offset forced to -10 and +10 mV) at every corner; row
+       arming_halves. kf_zcd's own offset with mismatch is not measured yet (the plan's
+       10 mV is used).
+
+Review of the changed plan (one reader)
+---------------------------------------
+
+The changed plan (co-simulated logic, the composite resistor, the latch and the centred
+search, the single-flip cal bench, budgets by time points) was read once more for faults
+between the parts, by hand, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 12 25 36
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - T1
+     - The residue comparator samples at FLIP's fall and the switches open 10-25 ns later
+       (0.1-0.2 code at ff); the half unit centres only the rounding. An optimum just
+       before a code boundary then freezes 1.1 codes late (0.0113). A half unit drawn as a
+       narrower device is not half.
+     - row 4 at ff_hot with the offset at 3 sigma
+     - The half unit from unit devices (S2). The strobe-to-opening delay is measured:
+       16.6 ns (0.19 code) at tt, 22.1 ns (0.28 code) at ss_cold, 15.2 ns (0.14 code) at
+       ff_hot; with the offset it exceeds the 0.5 code budget at ss_cold and ff_hot
+       (search_loss_offn listed). Also found: under the trapezoidal rule the comparator's
+       decision was the integrator's (doc/notes/residue-trapezoidal-decision.rst), and the
+       comparator did not regenerate at 0 V and sagged at 2.5 V in
+       (doc/notes/residue-common-mode-offset.rst), both fixed; it still takes no decision
+       below about -0.3 V (doc/notes/residue-negative-common-mode.rst, open).
+     - CI: ``sweep`` prints bias_codes_p and bias_codes_n and the search_loss_off rows.
+   * - T2
+     - cal and sweep run the decision rule written in the deck; the power rows hold at any
+       flip ratio, so a wrong frozen code in the real logic would pass.
+     - rows 3 and 4 uncovered for the real logic
+     - The harvest bench prints the frozen code, the flips to CAL_DONE and the flip ratio
+       of the first flip after the freeze; its adc_bridge inputs carry transistor copies of
+       kf_ctrl's input cells.
+     - CI: ``harvest`` at every corner, rows harvest_frozen_ratio and harvest_cal_flips.
+   * - T3
+     - cal and sweep start at a zero crossing and never simulate the falling threshold,
+       FWD and ARMED between flips.
+     - rows 1 and 2 with zero-crossing offset
+     - The arming bench (S3).
+     - CI: ``arming`` at tt, ss_cold and ff_hot, four offset cases each.
+   * - T4
+     - VHIGH first: READY is high before VDD exists; with RST_N rising with VDD kf_ctrl is
+       never reset and starts anywhere; the co-simulation hides it.
+     - rows 2 and 3 in a supply order
+     - kf_ref makes POR_N, kf_ctrl's VDD power-on reset: VDD detected on the VHIGH side
+       with hysteresis, low until VDD has been valid for at least two clock periods
+       (doc/notes/powerup-por.rst, doc/notes/powerup-por-ratings.rst); kf_ctrl is reset
+       while RST_N, READY or POR_N is low.
+     - CI: ``ref`` rows por_delay, por_delay_vhigh_first, por_delay_vdd_first,
+       por_delay_dip, por_trip_on, por_trip_off at 0 and 70 C; tests/test_powerup.py (the
+       gate-level netlist in Icarus with RST_N and READY high from time 0, from unknown and
+       from deposited register states, and a case without POR_N that must stay unknown);
+       ``make supply-order`` (either supply first, RST_N high throughout, doc/runs.rst).
+   * - T5
+     - At the measured cost of a point the budgets do not fit CI: the oneshot bench alone
+       would be most of CI's points.
+     - CI time
+     - Budgets by time points, each printed, now rows of the project's own configuration
+       (harvest_points, harvest_flip_points, harvest_startup_points, ref_points,
+       oneshot_points, sweep_points, cal_points, arming_points). The one-shot, sweep and
+       cal benches are over their budgets (listed in signoff/pending with their figures).
+     - CI's wall time and each bench's CPU in the README.

@@ -299,7 +299,7 @@ between the parts, by hand, with no simulation.
        narrower device is not half.
      - row 4 at ff_hot with the offset at 3 sigma
      - The half unit from unit devices (S2). The strobe-to-opening delay is measured:
-       16.6 ns (0.19 code) at tt, 22.1 ns (0.28 code) at ss_cold, 15.2 ns (0.14 code) at
+       16.6 ns (0.19 code) at tt, 22.1 ns (0.30 code) at ss_cold, 15.2 ns (0.14 code) at
        ff_hot; with the offset it exceeds the 0.5 code budget at ss_cold and ff_hot
        (search_loss_offn listed). Also found: under the trapezoidal rule the comparator's
        decision was the integrator's (doc/notes/residue-trapezoidal-decision.rst), and the

@@ -1,7 +1,8 @@
 kimflip: recorded runs
 ======================
 
-Runs of the benches that CI does not run (``benches/extra.toml``, ``make X``), and block
+The figures of CI's benches (``signoff/kimflip.toml``) from a named clean-clone CI run, the
+runs of the benches that CI does not run (``benches/extra.toml``, ``make X``), and block
 runs made while designing, with the command that made each figure. Every figure here is
 from the schematic (transistors with junction areas and estimated wire loads; no layout is
 drawn yet). "Not run" says what has not been run yet.
@@ -33,44 +34,81 @@ not run.
 Reference (CI bench ``ref``, ``signoff sim signoff/kimflip.toml ref``)
 ----------------------------------------------------------------------
 
-=========== ========= ============== ================ ============= ===========
-corner      temp (C)  t_start_us     loop_gain        IBOS (nA)     power (uW)
-=========== ========= ============== ================ ============= ===========
-tt          0 / 70    13.7 / 12.0    0.360 / 0.372    18.4 / 25.6   0.36 / 0.50
-ss_cold     0 / 70    5.2 / 4.0      0.369 / 0.381    15.1 / 21.4   0.27 / 0.38
-ff_hot      0 / 70    20.4 / 19.5    0.350 / 0.361    23.2 / 31.9   0.50 / 0.68
-=========== ========= ============== ================ ============= ===========
+Start-up from a 100 us supply ramp (6.5 ms, 2 us step limit), POR_N with both supplies
+ramping, with VHIGH first (VDD on a 400 us ramp), with VDD first, and after a VDD dip to
+0.5 V; the loop gain at 1 Hz on two more copies (the loop-break capacitors 1 pF in the
+transient, 1 F by ``alter`` for the ac analysis: doc/notes/ref-bench-break-capacitors.rst).
+The clean-clone CI run of commit 08bcc78, each corner at 0 / 70 C:
 
-Rows ref_startup (<= 500 us at 0 and 70 C) and ref_loop_gain (<= 0.9) met at every corner,
-with and without ngspice's compatibility mode (without it, a later run: t_start_us 3.84 to
-20.34, loop_gain 0.361 to 0.369 across the corners; ss_cold at 0 C took 28 CPU minutes).
-kf_ref's power at ff_hot, 70 C (0.68 uW) is over the plan's 0.5 uW budget.
+=========== ============= ========== ============= ============= ============== ========== ===========
+corner      t_start_us    loop_gain  t_por_us      t_por_vh_us   vdd_on /       IBOS (nA)  power (uW)
+            (row <= 500)  (<= 0.9)   (>= 500)      (>= 500)      vdd_off (V)
+=========== ============= ========== ============= ============= ============== ========== ===========
+tt          15.5 / 11.9   0.364      1511 / 969    1485 / 895    1.45 / 1.28,   18.4 /     0.39 / 0.53
+                                                                 1.15 / 0.96    25.6
+ss_cold     9.9 / 5.5     0.369      2063 / 1314   2045 / 1241   1.51 / 1.34,   15.1 /     0.29 / 0.40
+                                                                 1.21 / 1.02    21.4
+ff_hot      20.8 / 19.2   0.361      1062 / 686    1027 / 607    1.39 / 1.22,   23.2 /     0.54 / 0.73
+                                                                 1.10 / 0.90    31.9
+=========== ============= ========== ============= ============= ============== ========== ===========
 
-One-shot (bench ``oneshot``, outside CI: ``make oneshot``)
-----------------------------------------------------------
+About 3,300 time points and 10 s a run (9 runs, 81 s). The VDD-first and dip figures
+(t_por_vd_us, t_por_dip_us) are within a few tens of us of t_por_us. With 10 mismatch
+samples (``--samples 10``): loop gain 0.23-0.55; t_por_vh_us at ff_hot 563-643 us; vdd_on
+at ss_cold at most 1.530 V. Before the bench's fix, ss_cold at 0 C took 28 CPU minutes
+(34,052 points and 253 CPU s for the first 400 us, against 811 points and 0.4 s with 1 pF).
+kf_ref's power at ff_hot, 70 C (0.73 uW, with POR_N) is over the plan's 0.5 uW budget; at
+tt, 27 C it is 0.44 uW.
 
-``signoff sim benches/extra.toml oneshot --corner C --samples 0``, the cell with its run and
-arm nodes held by keepers (doc/notes/oneshot-step-limits.rst), trtol 1, 50 ns step limit:
+One-shot (CI bench ``oneshot``, ``signoff sim signoff/kimflip.toml oneshot``)
+-----------------------------------------------------------------------------
 
-=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
-corner      bad    w0 (us)  w32 (us) w63 (us) step_min     step_max     p_avg   points     CPU
-            pulses                            (ns)         (ns)         (uW)    (a pulse)
-=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
-tt          0      0.739    1.333    5.159    8.68         393.5        0.093   25,139     105 s
-                                                                                (393)
-ss_cold     0      1.045    1.919    7.412    16.46        562.5        0.058   25,049     92 s
-ff_hot      0      0.510    0.873    3.460    3.07         267.1        0.156   25,381     93 s
-=========== ====== ======== ======== ======== ============ ============ ======= ========== ======
+The cell with the compare resistor of xhigh_po and high_po in parallel, the half unit on
+CAL_DONE, the run and arm nodes held by keepers; trtol 1, 50 ns step limit; CAL_DONE high
+(frozen). 30 mismatch samples a corner in CI (worst over the samples; bad_pulses 0 in all
+runs):
 
-The 64 widths at a 50 ns and a 5 ns step limit (copies of the deck, nominal, trtol 1) agree
-within 1.1 ns at tt and 1.0 ns at ff_hot (5 ns runs: about 132,000 points, 280 CPU s);
-without trtol 1 within 6.3 and 7.0 ns. Before, with two latches of kit gates on 1 pF: 3.2
-and 2.7 ns (doc/notes/oneshot-state-latch.rst); with the kit flip-flop, ff_hot lost or
-repeated pulses at this step limit (doc/notes/oneshot-lost-pulses.rst). TRIG held high 6 us:
-one pulse. A power-up run (VDD and VHIGH from 0 in 10 us, TRIG low) with the latch cell:
-no FLIP pulse at 50 ns and 5 ns limits, at all three corners. Not run with the keeper cell:
-the power-up deck, the 30 mismatch samples a corner (rows pulse_*), ss_cold at 5 ns.
-Points a pulse: about 395, against the next step's budget of 80.
+=========== ============== ============== ============== ============ ============== ===========
+corner      w0 (us)        w63 (us)       step_min (ns)  p_avg (uW)   points a pulse CPU a run
+            row <= 1.2     row >= 3.0     row >= 0
+=========== ============== ============== ============== ============ ============== ===========
+tt          0.608-0.645    5.026-5.278    13.59-14.63    0.082-0.106  384-390        about 92 s
+ss_cold     0.763-0.820    6.375-7.217    17.36-19.44    0.048-0.070  379-392        about 92 s
+ff_hot      0.474-0.508    3.910-4.052    9.74-10.71     0.138-0.170  389-393        about 92 s
+=========== ============== ============== ============== ============ ============== ===========
+
+(30 samples and the nominal run a corner, the clean-clone CI run of commit 08bcc78; nominal w0 0.631 / 0.783 / 0.499 us, w63
+5.187 / 6.652 / 3.999 us, step_min 14.46 / 19.35 / 10.04 ns. CPU: 93 runs, 8,535 s of run
+time on a loaded 8-core machine.)
+
+The 64 widths at a 50 ns and a 5 ns step limit (``--corner tt --at tmax=5n``, nominal): within
+1.0 ns, the 5 ns run longer by 0.32-1.00 ns (131,610 time points); w0 0.6310 / 0.6314 us,
+w63 5.1865 / 5.1873 us, step_min 14.46 / 14.17 ns. Points a pulse stay about 390 against the
+budget of 80 (row oneshot_points, listed): the attempts with larger steps and looser
+tolerances are in doc/notes/oneshot-point-budget.rst.
+
+Temperature (``signoff sim signoff/kimflip.toml oneshot --corner C --samples 0 --at
+temp=0,27,70``; ss with res and cap high and VDD 1.62 V, ff with both low and VDD 1.98 V,
+as the corners), widths in us at 0 / 27 / 70 C:
+
+=======  =====================  =====================  =====================
+corner   code 0                 code 32                code 63
+=======  =====================  =====================  =====================
+tt       0.627 / 0.631 / 0.632  1.329 / 1.337 / 1.345  5.202 / 5.187 / 5.180
+ss       0.783 / 0.781 / 0.768  1.678 / 1.676 / 1.685  6.652 / 6.484 / 6.470
+ff       0.492 / 0.497 / 0.499  1.024 / 1.029 / 1.035  4.008 / 4.005 / 3.999
+=======  =====================  =====================  =====================
+
+The largest spread is +-1.4% (ss, code 63) against +-4%; the resistor alone holds within
++-0.1% over 0-70 C at each resistor corner (doc/notes/oneshot-temperature.rst). Headroom: LEV
+0.763 V at code 63 at ss_cold, the comparator's tail at about 9 mV and 17 mV of overdrive
+(about 150 ns of delay: little room); at 70 C and VDD 1.62 V LEV is 1.09-1.29 V from ss to
+ff and W63 at ff reads 0.25% shorter than at 1.98 V.
+
+The half unit (``--at frozen=0,1``): at the codes the searches end on, 0.551 / 0.525 / 0.556
+of a code (tt / ss_cold / ff_hot, nominal); at ff_hot with 5 samples, codes 36-56, 0.444-0.600
+(sample means 0.515-0.532); at codes 1, 32 and 63, 0.34-0.62; at low codes, where no search
+ends, down to 0.09 (doc/notes/oneshot-half-unit-charge.rst).
 
 Flip switches and residue comparator (``make flip``: ``signoff sim benches/extra.toml flip``)
 ---------------------------------------------------------------------------------------------
@@ -98,56 +136,149 @@ bench's steps the ratio at 2.15 us read 0.832 against 0.851 with the trapezoidal
 earlier cell, doc/notes/flipsw-gear-flip-ratio.rst). Not run: R(M1)+R(M2) at ss, 70 C,
 VHIGH 4.5 V; the residue comparator's offset with mismatch.
 
-Sweep (``make sweep``)
-----------------------
+Sweep (CI bench ``sweep``, ``signoff sim signoff/kimflip.toml sweep --corner C``)
+---------------------------------------------------------------------------------
 
-Not run end to end: a single flip takes 35 s (code 32) to 5 minutes (code 0) of CPU, so the
-128 runs take hours (earlier cells). From a copy of the deck at code 32 only, tt, with the
-cells of an earlier landing (clamps of one device each): the clamps carry 0.977
-(from +3 V) and 0.979 (from -3 V) of the leftover current (plan >= 0.95), VHIGH's peak
-current 0.32 and 0.85 mA (plan < 1 mA), LX settles in 0.47 us (plan <= 1 us), flip ratio
-0.27 and 0.28 (code 32 gives 1.31 us, an early opening); VHAR_P reached -1.33 V and LX
--1.40 V (below the -0.7 V the clamps should hold): open. The search part of the sweep
-(flips, loss) is not written yet.
+The 64 codes as single flips from VBF = +3 V and -3 V (CAL_DONE high), kf_ctrl's search rule
+on the same flips (CAL_DONE low), the frozen code's flips, and the search again with the
+residue comparator's offset forced to +3 and -3 sigma (6.3 mV at 2.5 V in, 15.1 mV at 0 V
+in) by a source in series with its LX input; Gear, 200 ns step limit
+(doc/notes/residue-trapezoidal-decision.rst), codes set by ``alter``:
 
-Calibration (``make cal``)
---------------------------
+=========== ============= ====== ====== ============ ============ ============ ================ ========== =========
+corner      best code     flips  loss   loss_offp    loss_offn    ratings      strobe to        points a   run time
+            (ratio p / n)                (code)       (code)       gate/drain   opening          flip, max
+=========== ============= ====== ====== ============ ============ ============ ================ ========== =========
+tt          47 (0.8579 /  6      0      0.0080 (48)  0.0095 (46)  4.95 / 5.14  16.6 ns,         533        about
+            0.8571)                                                            0.19 code                   30 min
+ss_cold     41 (0.8577 /  6      0      0 (41)       0.0162 (42)  4.53 / 4.53  22.1 ns,         513
+            0.8558)                                                            0.30 code
+ff_hot      53 (0.8545 /  6      0      0 (53)       0.0153 (54)  5.44 / 6.13  15.2 ns,         554
+            0.8547)                                                            0.14 code
+=========== ============= ====== ====== ============ ============ ============ ================ ========== =========
 
-Not run to its end yet: a run at tt was stopped after 37 CPU minutes without reaching its
-14.5 ms, to free the machine for CI. The arming guard needs four clock edges after a flip,
-so the bench's tone is 300 Hz (a flip every 1.67 ms), not the plan's three clock periods
-(doc/notes/ctrl-arming-latency.rst).
+(148 single flips a run, about 410 points a flip on average; the clean-clone CI run of commit 08bcc78, 5,403 s of run time for
+the three.) The search froze the sweep's best code at every corner (row search_loss 0).
+With the offset forced to -3 sigma (15.1 mV at 0 V in) it froze one code off and lost
+0.0162 at ss_cold and 0.0153 at ff_hot, over the 0.01 of the row (listed).
+
+The strobe-to-opening delay is FLIP's fall to the switches' opening, in codes at the
+optimum's code step. From the first full runs (the cells of this page, a loaded machine):
+the clamps carry 0.96-0.99 of the leftover current at codes 0 and 32; the lowest node
+voltages -0.77 to -0.86 V (the plan's -0.7 V); LX settles within 0.42-0.68 us; VHIGH's peak
+current up to 1.09 mA at ss_cold (the plan's 1 mA).
+
+Calibration (CI bench ``cal``, ``signoff sim signoff/kimflip.toml cal --corner C``)
+-----------------------------------------------------------------------------------
+
+Seven single flips of the real flip path through top/kimflip.spice (zero-crossing
+comparators, glue, one-shot, switches, residue comparator, reference), each from 30 us
+before the zero crossing of the specification's 60 uA, 200 Hz harvester, kf_ctrl's rule in
+the deck, one mismatch sample a run; the ratio is the seventh flip's, with the frozen code:
+
+=========== ===================== ============= =============== ===========
+corner      ratio (row >= 0.75)   frozen code   points a flip   CPU a run
+=========== ===================== ============= =============== ===========
+tt          0.8569-0.8583         47-48         479-673         about 70 s
+ss_cold     0.8487-0.8580         40-42         466-511
+ff_hot      0.8426-0.8558         53-54         499-547
+=========== ===================== ============= =============== ===========
+
+(10 samples and the nominal run a corner, the clean-clone CI run of commit 08bcc78, 2,325 s of run time for 33 runs.) An earlier
+run of this bench, with the residue comparator's tail reset device at W 10 um, read 0.738 in
+one ss_cold sample: a state-B flip decided with VHAR_N below VSS, where the comparator takes
+no decision (doc/notes/residue-negative-common-mode.rst); with the present cell every sample
+holds.
+
+Residue comparator offset (CI bench ``resoff``)
+-----------------------------------------------
+
+kf_residue alone, a binary search over its input (13 decisions, 0.06 mV) at 2.5 V, 0 V and
+-0.5 V in, one sample a run, 30 a corner:
+
+=========== ============================ ============================ ==================
+corner      2.5 V in: mean, sigma,       0 V in: mean, sigma,         -0.5 V in
+            3 sigma about the mean (mV)  3 sigma about the mean (mV)
+=========== ============================ ============================ ==================
+tt          0.31, 1.98, 6.2              0.79, 3.71, 11.9             no decision
+ss_cold     0.30, 1.78, 5.6              0.59, 2.83, 9.1              no decision
+ff_hot      0.32, 2.10, 6.6              1.05, 5.02, 16.1             no decision
+=========== ============================ ============================ ==================
+
+(30 samples a corner, the clean-clone CI run of commit 08bcc78; budget 5 mV: rows residue_offset_cm25, residue_offset_cm0 and
+residue_offset_cmneg listed.)
+
+At -0.5 V in it takes no decision: RES reads 1 for every input within +-250 mV
+(doc/notes/residue-negative-common-mode.rst, with the 40/2 input pair that was tried).
+
+Temperature swap (CI bench ``tswap``, tt)
+-----------------------------------------
+
+The search at 0 C froze code 47 and its flip at 70 C read 0.8509; frozen at 70 C, code 47
+again, and at 0 C 0.8605 (rows tswap_0to70, tswap_70to0, >= 0.75); the width at code 47 is
+2145.5 ns at 0 C and 2152.1 ns at 70 C. kf_rxhigh's temperature term follows ``option temp``
+set after each reset (+0.0634 at 0 C and -0.1057 at 70 C against the kit's +0.0635 and
+-0.106; doc/notes/tswap-temperature-after-reset.rst). 20 flips, up to 422 points a flip,
+119 s (the clean-clone CI run of commit 08bcc78).
+
+Arming (CI bench ``arming``)
+----------------------------
+
+Bridge, zero-crossing comparators, glue and the co-simulated kf_ctrl with the 4 kHz clock,
+one conduction half period and the next crossing of the specification's harvester, VRECT at
+3.0 V, one comparator's offset forced to -10 or +10 mV (the plan's 3 sigma; kf_zcd's own
+offset with mismatch is not measured yet), both half periods:
+
+=========== ============================= =========================== ============== ==========
+corner      half periods without ARMED    low side's drop at the      TRIG against   points
+            (row = 0), four cases         peak forward current        the crossing   a run
+=========== ============================= =========================== ============== ==========
+tt          0                             62.4 mV                     -102 / +139 us 2,008-2,022
+ss_cold     0                             60.3 mV                     -102 / +145 us 2,019-2,026
+ff_hot      0                             67.4 mV                     -95 / +128 us  2,085-2,099
+=========== ============================= =========================== ============== ==========
+
+(-10 / +10 mV of offset; the clean-clone CI run of commit 08bcc78, 66 s of run time for 12 runs.) The drop is far past the
+falling threshold less 10 mV (-25 mV), so kf_bridge and kf_zcd were not changed.
 
 Harvest (CI bench ``harvest``)
 ------------------------------
 
 The whole macro with kf_ctrl co-simulated, Gear with trtol 7, the logic at a 10 ns time
-unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), the cells
-of this page (commit 22ed87d's cells), about 4 minutes of wall time a corner. The
-clean-clone CI run (``.ci/run``, empty HOME, 8 cores, commit addc068, 1339 s; 366cfad the same in 1305 s) gave the same
-figures at every corner and the reference's rows (``ref``: start-up 13.7 / 12.0 us at tt,
-5.5 / 3.8 at ss_cold, 20.3 / 19.5 at ff_hot, 0 / 70 C; loop gain 0.364, 0.369, 0.361):
+unit, 2 us step limit (``signoff sim signoff/kimflip.toml harvest --corner C``), 27.6 ms:
+the search, a half period measured after a flip with the frozen code (20.1-22.6 ms), then
+FLIP_EN low and a half period without flipping (25.1-27.6 ms). The clean-clone CI run of
+commit 08bcc78 (``.ci/run``, empty HOME, 8 cores, 2282 s in all):
 
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 corner      p_flip    p_noflip  gain   supply   code       flips  ratio   v_gate   v_drain  time
             (uW)      (uW)             (uW)     (search)          frozen  max (V)  max (V)  points
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
-tt          100.22    39.66     2.527  0.746    47 (32,    6      0.857   4.956    5.347    22,082
+tt          100.15    39.63     2.527  0.783    47 (32,    6      0.858   4.954    5.137    24,130
                                                 48, 40,
                                                 44, 46,
                                                 47)
-ss_cold     100.18    39.60     2.530  0.486    36 (32,    6      0.856   4.495    4.495    21,954
+ss_cold     100.14    39.63     2.527  0.510    41 (32,    6      0.855   4.463    4.502    23,816
                                                 48, 40,
-                                                36, 38,
-                                                37)
-ff_hot      100.08    39.66     2.524  1.226    56 (32,    6      0.856   5.439    6.492    22,660
+                                                44, 42,
+                                                41)
+ff_hot      99.99     39.63     2.523  1.288    53 (32,    6      0.856   5.436    6.273    24,760
                                                 48, 56,
-                                                60, 58,
-                                                57)
+                                                52, 54,
+                                                53)
 =========== ========= ========= ====== ======== ========== ====== ======= ======== ======== =========
 
-Time points of the start-up (first 15 us): 273, 226, 242; of the first flip after the
-freeze: 391, 429, 403 (budgets 2,000 and 1,500). The worst gate voltage is kf_ref's
+Time points of the start-up (first 15 us): 285, 288, 215; of the first flip after the
+freeze: 413, 391, 308 (budgets 2,000 and 1,500). At ss_cold kf_ctrl leaves reset when POR_N
+rises (2.1 ms after the ramp), after the first crossing, so its search starts at 5 ms and
+CAL_DONE rises at 18.1 ms (15.6 ms at tt and ff_hot). Run time 433 s for the three. The
+figures of the previous landing (commit addc068, before the half unit, the temperature-stable
+one-shot, POR_N and the residue comparator's change) follow.
+
+Previous landing (commit addc068): 100.22 / 100.18 / 100.08 uW, gain 2.527 / 2.530 / 2.524,
+codes 47 / 36 / 56, ratio after the freeze 0.857 / 0.856 / 0.856, 22,082 / 21,954 / 22,660
+time points; of the start-up 273, 226, 242; of the first flip after the freeze: 391, 429,
+403. The worst gate voltage is kf_ref's
 XMPI/XMNI at ff_hot (VHIGH less 0.06 V); the worst drain voltage kf_flipsw's XMSS1. The
 supply figure is the macro's transistors plus kf_ctrl's logic from the Liberty (0.007 uW).
 The same at tt with a 0.2 us step limit (``--at tmax=0.2u``, once, because the residue
@@ -161,8 +292,8 @@ eighth flip, ff_hot crawled after its early openings (7 ms in 30 minutes in CI),
 behind the clamps' model body resistance and then, at ff_hot, the deep n-well diode cells;
 ff_hot then read rating_gate 5.86 V (doc/notes/residue-gate-ratings-ff.rst). With the
 residue comparator's tail held in reset but before the zero-crossing comparators' hold
-during a flip, tt froze 45 (ratio 0.830). At tt with the first landing's cells of this
-issue (24,905 time points): 99.49 uW, code 47, ratio 0.840; with a 0.2 us limit 99.50 uW,
+during a flip, tt froze 45 (ratio 0.830). At tt with an earlier cell set of that landing
+(24,905 time points): 99.49 uW, code 47, ratio 0.840; with a 0.2 us limit 99.50 uW,
 the same codes, 137,064 points. Earlier runs on the way, tt:
 
 - kf_ctrl as transistors (the first landing): not finished in 45 minutes at any corner.
@@ -250,7 +381,16 @@ The review's cases
   the sink over 5-15 ms (20 pA of leakage), after the qualifier of
   doc/notes/zcd-false-forward.rst; before it, -0.63 uW.
 - ``make phase`` (R1): not run yet.
-- ``make supply-order`` (R5): not run yet. ``tests/test_ctrl.py`` (in CI) covers reset with
-  READY low and KILL on a stuck flip on the logic alone.
+- ``make supply-order`` (R5, T4; ``signoff sim benches/extra.toml order --corner tt --at
+  vd_at=0,100u --at vh_at=0,100u --at temp=0,70``, RST_N high from 1 ns, 14.5 ms, kf_ref
+  with POR_N): all eight runs ended with code 47, CAL_DONE high after six flips, the longest
+  FLIP 2.20 us; POR_N rose 1482-1518 us after the supplies at 0 C and 969-991 us at 70 C;
+  about 14,000 time points a run, 1,231 CPU s in all. The co-simulated logic takes no
+  deposits (its wrapper reads no arguments and has no supply of its own), so arbitrary
+  register states are deposited in the Icarus power-up test instead (tests/test_powerup.py,
+  in CI: unknown flops, three random deposits and every flop opposite to its reset value,
+  RST_N and READY high from time 0, POR_N rising at 563 us, all end known and in reset;
+  without the POR_N pulse the outputs stay unknown, as they must). ``tests/test_ctrl.py``
+  covers reset with READY low and KILL on a stuck flip on the logic alone.
 - ``make rc-extremes`` (R2): the oneshot bench at ss_cold (res and cap high, 0 C) and
   ff_hot (low, 70 C): see the one-shot table.

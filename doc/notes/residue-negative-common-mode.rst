@@ -3,8 +3,10 @@ residue: no decision with the inputs below about -0.3 V
 
 Seen
   Schematic. The cal bench with mismatch at ss_cold (``signoff sim signoff/kimflip.toml cal
-  --corner ss_cold --samples 10``): one sample of ten froze code 44, three codes late, flip
-  ratio 0.738 (the others 0.849-0.858). Its fourth flip, from state B at code 44 (2.35 us,
+  --corner ss_cold --samples 10``), with the comparator's tail reset device XMR5 at W 10 um:
+  one sample of ten froze code 44, three codes late, flip ratio 0.738 (the others
+  0.849-0.858; with XMR5 at W 20 um, in the clean-clone CI run of commit 08bcc78, every
+  sample holds, 0.849-0.858). Its fourth flip, from state B at code 44 (2.35 us,
   late), read early; VHAR_N was at -0.69 V 22 ns after the strobe. A copy of the resoff
   bench with the common mode at -0.7 V and -0.4 V (nominal, tt, ss_cold and ff_hot) found no
   input within +-250 mV that makes RES read 0: RES is 1 whatever the sign. Probed at tt with
@@ -36,6 +38,6 @@ Fix
   not allow, so the 80/1 pair stays until a comparator both regenerates below 0 V and keeps
   its decision's start slow enough for the step control to follow (a cascode between the pair
   and the outputs held a fixed drop below CS, or a tail that opens over a few ns). The
-  flip_ratio row at ss_cold, the residue_offset rows and search_loss_offn stay in
-  signoff/pending. The resoff bench measures the offset at -0.5 V in too
-  (residue_offset_cmneg), so that a fix is judged there.
+  residue_offset rows and search_loss_offn stay in signoff/pending; flip_ratio holds in CI,
+  but a sample that decides near -0.3 V in can still read wrong. The resoff bench measures
+  the offset at -0.5 V in too (residue_offset_cmneg), so that a fix is judged there.

@@ -38,17 +38,17 @@ that everything that failed is listed in `signoff/pending`, which CI prints.
   kf_zcd: ZC_P, ZC_N (hysteresis) -> glue -- TRIG --> kf_oneshot -- FLIP --> kf_residue
         FWD -> S_OUT gate (0/VRECT)   ^ ARMED    ^ DELAY[5:0]    FLIP's end = strobe | RES
                                  kf_ctrl (SAR, arming, KILL guard) <-----------------+
-  kf_ref: nA bias currents to kf_zcd and kf_oneshot; READY
+  kf_ref: nA bias currents to kf_zcd and kf_oneshot; READY; POR_N into kf_ctrl
 ```
 
 | block | file | what it is |
 |---|---|---|
 | kf_bridge | cells/kf_bridge.spice | gate-cross-coupled full bridge, output switch S_OUT with its VRECT driver |
 | kf_zcd | cells/kf_zcd.spice | PMOS-input zero-crossing comparators, +2 / -15 mV hysteresis, qualified by the other terminal |
-| kf_oneshot | cells/kf_oneshot.spice | relaxation one-shot, 6-bit current DAC, W = k*R*C |
+| kf_oneshot | cells/kf_oneshot.spice | relaxation one-shot, 6-bit current DAC, W = k*R*C with a temperature-flat R, half a unit more during the search |
 | kf_flipsw | cells/kf_flipsw.spice | bootstrapped back-to-back flip switches, clamps, LX snubber |
 | kf_residue | cells/kf_residue.spice | StrongARM residue comparator strobed at the flip's end |
-| kf_ref | cells/kf_ref.spice | beta-multiplier nanoamp reference with start-up and READY |
+| kf_ref | cells/kf_ref.spice | beta-multiplier nanoamp reference with start-up, READY and kf_ctrl's VDD power-on reset POR_N |
 | kf_rxhigh | cells/kf_rxhigh.spice | the kit's xhigh_po resistor with its temperature coefficient restored |
 | kf_ctrl | rtl/kf_ctrl.sv | SAR calibration, arming, KILL guard (synthesised to sky130_fd_sc_hd) |
 | kimflip | top/kimflip.spice | the macro: blocks, three glue cells and kf_ctrl |
@@ -60,10 +60,16 @@ outside CI: `doc/runs.rst`.
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; nothing is drawn yet), from the run named beside it: "CI" is `signoff run
-signoff/kimflip.toml` as `make test` runs it; `doc/runs.rst` records the runs outside CI
-(`make X`) and the event benches. Rows not met, and parts not built yet, stand in
+loads; nothing is drawn yet), from the clean-clone CI run of commit 08bcc78 (`.ci/run` with
+an empty HOME on an 8-core machine: `make test`, that is the project's 44 tests, then
+`signoff run signoff/kimflip.toml`), unless another run is named. `doc/runs.rst` has every
+bench's figures and the runs outside CI. Rows not met, and parts not built yet, stand in
 `signoff/pending`.
+
+That run ended `SIGNOFF OPEN` in 2282 s (38 minutes): 33 of 46 rows met, the other 13 exactly
+the rows of `signoff/pending` (six of parts not built yet; three time-point budgets; the
+residue comparator's offset at its three input levels and the search with that offset at
+-3 sigma). The later commits change only documents and the pending list.
 
 The whole macro runs with kf_ctrl co-simulated: its synthesised gate-level netlist runs in
 Icarus inside ngspice (d_cosim), behind transistor copies of its port buffers
@@ -73,52 +79,60 @@ transistors. The whole-macro benches integrate with Gear at ngspice's usual trto
 does not draw, is counted from the kit's Liberty (6.9 nW at typical,
 doc/notes/ctrl-supply-count.rst).
 
-Whole-macro harvest (`signoff sim signoff/kimflip.toml harvest --corner C`, the run that CI
-repeats; doc/runs.rst):
-
-| row | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.2 | 100.2 | 100.1 |
-| harvest_gain: over flipping disabled (39.6-39.7 uW) | >= 2.2 | 2.53 | 2.53 | 2.52 |
-| supply_power: VHIGH and VDD after the freeze (kf_ctrl's logic 0.007 uW of it, from the Liberty) | <= 6 uW | 0.746 | 0.486 | 1.226 |
-| rating_gate, rating_drain | <= 5.5 V; <= 10.5 V | 4.96; 5.35 | 4.50; 4.50 | 5.44; 6.49 |
-| harvest_stretch | >= 80 uW | 100.2 (met) | | |
-| project row harvest_frozen_ratio: the first flip after the freeze | >= 0.75 | 0.857 (code 47, 2.14 us) | 0.856 (code 36) | 0.856 (code 56) |
-| project row harvest_cal_flips: READY to CAL_DONE | <= 8 | 6 (32, 48, 40, 44, 46, 47) | 6 (32, 48, 40, 36, 38, 37, frozen 36) | 6 (32, 48, 56, 60, 58, 57, frozen 56) |
-| time points (budget 40,000; start-up 2,000; a flip 1,500) | | 22,082; 273; 391 | 21,954; 226; 429 | 22,660; 242; 403 |
-
-Each corner takes about 4 minutes of wall time on a loaded 8-core machine. The margins at
-the worst corner: harvest 67%, gain 15%, supply 80%, gate rating 0.06 V (ff_hot, kf_ref's
-mirror, gate on VHIGH less 0.06 V). The clean-clone run of `.ci/run` (empty HOME, 8 cores,
-commit addc068) gave these figures at every corner and ended `SIGNOFF OPEN` in 1339 s: 10
-of 24 rows met (the eight harvest rows of this table, ref_startup and ref_loop_gain); the
-other 14 are the rows of `signoff/pending` (benches that run outside CI, parts not built).
-
-| row (kimflip specification, section 5) | limit | tt | ss_cold | ff_hot | run |
+| row (kimflip specification, section 5; project rows marked) | limit | tt | ss_cold | ff_hot | worst margin |
 |---|---|---|---|---|---|
-| pulse_min: flip width at DELAY = 0 | <= 1.2 us | 0.739 | 1.045 | 0.510 | make oneshot, nominal |
-| pulse_max: flip width at DELAY = 63 | >= 3.0 us | 5.159 | 7.412 | 3.460 | make oneshot, nominal |
-| pulse_monotonic: smallest step | >= 0 ns | 8.68 | 16.46 | 3.07 | make oneshot, nominal |
-| ref_startup (0 and 70 C) | <= 500 us | 13.7 / 12.0 | 5.5 / 3.8 | 20.3 / 19.5 | CI |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | CI |
-| flip_ratio (cal, 10 samples) | >= 0.75 | not run (outside CI) | | | make cal |
-| search_flips, search_loss | <= 8, <= 0.01 | not run (the sweep takes hours) | | | make sweep |
-| model_error, logic_bench, logic_reset, flow_* | | not built yet | | | |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.15 | 100.14 | 99.99 | 67% |
+| harvest_gain: over flipping disabled (39.63 uW) | >= 2.2 | 2.527 | 2.527 | 2.523 | 15% |
+| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.783 | (0.510) | (1.288) | 87% |
+| rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 4.95; 5.14 | 4.46; 4.50 | 5.44; 6.27 | 0.06 V (ff_hot) |
+| flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.857-0.858 | 0.849-0.858 | 0.843-0.856 | 12% |
+| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | 6; 0 | 6; 0 | |
+| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.95; 5.14 | 4.53; 4.53 | 5.44; 6.13 | 0.06 V (ff_hot) |
+| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.645 | 0.820 | 0.508 | 32% |
+| pulse_max, 30 samples | >= 3.0 us | 5.026 | 6.375 | 3.910 | 30% |
+| pulse_monotonic, 30 samples | >= 0 ns | 13.59 | 17.36 | 9.74 | 9.7 ns |
+| ref_startup (0 / 70 C) | <= 500 us | 15.5 / 11.9 | 9.9 / 5.5 | 20.8 / 19.2 | 96% |
+| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | 59% |
+| stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.15; 0.857 | | | |
+| project: harvest_frozen_ratio, harvest_cal_flips | >= 0.75; <= 8 | 0.858; 6 (47) | 0.855; 6 (41) | 0.856; 6 (53) | |
+| project: search_loss_offp, search_loss_offn (offset at +-3 sigma) | <= 0.01 | 0.0080; 0.0095 | 0; **0.0162** | 0; **0.0153** | listed |
+| project: residue offset, 3 sigma, 2.5 V / 0 V / -0.5 V in | <= 5 mV | **6.2 / 11.9 / none** | **5.6 / 9.1 / none** | **6.6 / 16.1 / none** | listed |
+| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | 0.851; 0.860 | | | 13% |
+| project: arming_halves (offset -10 / +10 mV) | 0 | 0 | 0 | 0 | |
+| project: POR_N delay after VDD valid, four orders (0 / 70 C) | >= 500 us | 1451-1511 / 895-969 | 1987-2063 / 1241-1314 | 1016-1062 / 607-686 | 21% |
+| project: POR_N trip on / off (0 / 70 C) | <= 1.55 V; >= 0.6 V | 1.45, 1.28 / 1.15, 0.96 | 1.51, 1.34 / 1.21, 1.02 | 1.39, 1.22 / 1.10, 0.90 | 0.04 V |
 
-The one-shot's 30-sample rows run outside CI (`make oneshot`, about 1.5 CPU minutes and 395
-time points a pulse, against the next step's budget of 80); the mismatch samples have not
-been run with its present cell.
+"none": at -0.5 V in the residue comparator takes no decision (doc/notes/residue-negative-common-mode.rst).
+Supply power is a row at tt only; the other corners are given for reference.
+
+Time points (budgets of the kimflip architecture, section 6, now project rows) and run time
+of each bench in that CI run, summed over its runs (one thread a run):
+
+| bench | runs | time points | budget | run time |
+|---|---|---|---|---|
+| harvest | 3 | 23,816-24,760 a run; a flip 308-413, start-up 215-288 | 40,000; 1,500; 2,000 | 433 s |
+| ref | 9 | 3,297-3,322 a run | 5,000 | 81 s |
+| oneshot | 93 | **379-393 a pulse** | 80 | 8,535 s |
+| cal | 33 | **466-673 a flip** (max) | 300 | 2,325 s |
+| sweep | 3 | **513-554 a flip** (max; about 410 on average) | 300 | 5,403 s |
+| resoff | 90 | | | 369 s |
+| tswap | 1 | up to 422 a flip | | 119 s |
+| arming | 12 | 2,008-2,099 a run | 5,000 | 66 s |
+
+About 17,300 s of run time in all, 38 minutes of wall time on 8 cores (the aim was 30); on 2
+cores it would take about two and a half hours, over CI's 120 minutes. The one-shot, cal
+and sweep benches are over their time-point budgets (listed, with what was tried in
+doc/notes/oneshot-point-budget.rst and doc/notes/residue-trapezoidal-decision.rst).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
-and at one ten times smaller; doc/runs.rst): the conduction onset after a flip (`onset`),
-the flip path from the zero crossing in both directions (`flipev`, code 32: ratio 0.2764 /
-0.2749 from state A, 0.2885 / 0.2875 from state B, widths within 0.7 ns) and the supply ramp
-(`startup`, three corners: the switches stay off) give the same logic states at 2 and
+and at one ten times smaller; doc/runs.rst, with the cells of the previous landing): the
+conduction onset after a flip (`onset`), the flip path from the zero crossing in both
+directions (`flipev`) and the supply ramp (`startup`) give the same logic states at 2 and
 0.2 us. Open: during the supply ramp the switch's G-S reads a positive overshoot at 2 us
 (up to 0.39 V at ff_hot, 0.006 V at 0.2 us) where its tie takes over
-(doc/notes/startup-floating-driver.rst). The whole harvest at tt with a 0.2 us step limit:
-the same codes, 100.17 uW and ratio
-0.857 (133,910 time points).
+(doc/notes/startup-floating-driver.rst). Either supply first with RST_N high throughout
+(`make supply-order`, 8 runs at tt, 0 and 70 C): every run calibrated to code 47 after six
+flips.
 
 ## Layout of the repository
 

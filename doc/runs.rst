@@ -272,6 +272,11 @@ Time points of the start-up (first 15 us): 285, 288, 215; of the first flip afte
 freeze: 413, 391, 308 (budgets 2,000 and 1,500). At ss_cold kf_ctrl leaves reset when POR_N
 rises (2.1 ms after the ramp), after the first crossing, so its search starts at 5 ms and
 CAL_DONE rises at 18.1 ms (15.6 ms at tt and ff_hot). Run time 433 s for the three. The
+same at tt with a 0.2 us step limit (``--at tmax=0.2u``, once, because the residue
+comparator's latch decides each code; the cells of commit 08bcc78): the same codes (32, 48,
+40, 44, 46, 47, frozen 47), 100.14 uW (100.15 at 2 us), gain 2.526, supply 0.786 uW, ratio
+0.8579 after the freeze (0.8576), v_gate_max 4.951 V, v_drain_max 5.042 V, 147,425 time
+points (400 around the flip). The
 figures of the previous landing (commit addc068, before the half unit, the temperature-stable
 one-shot, POR_N and the residue comparator's change) follow.
 
@@ -281,8 +286,7 @@ time points; of the start-up 273, 226, 242; of the first flip after the freeze: 
 403. The worst gate voltage is kf_ref's
 XMPI/XMNI at ff_hot (VHIGH less 0.06 V); the worst drain voltage kf_flipsw's XMSS1. The
 supply figure is the macro's transistors plus kf_ctrl's logic from the Liberty (0.007 uW).
-The same at tt with a 0.2 us step limit (``--at tmax=0.2u``, once, because the residue
-comparator's latch decides each code): the same codes (32, 48, 40, 44, 46,
+The same at tt with a 0.2 us step limit then: the same codes (32, 48, 40, 44, 46,
 47, frozen 47 at 15.625 ms), 100.17 uW (100.22 at 2 us), gain 2.527, supply 0.747 uW, ratio
 0.8574 after the freeze (0.8575), v_gate_max 4.952 V, v_drain_max 5.352 V, 133,910 time
 points.

@@ -69,7 +69,9 @@ bench's figures and the runs outside CI. Rows not met, and parts not built yet, 
 That run ended `SIGNOFF OPEN` in 2282 s (38 minutes): 33 of 46 rows met, the other 13 exactly
 the rows of `signoff/pending` (six of parts not built yet; three time-point budgets; the
 residue comparator's offset at its three input levels and the search with that offset at
--3 sigma). The later commits change only documents and the pending list.
+-3 sigma). The run of commit 20b4581 (documents and the pending list changed since) gave
+the same figures and the same 13 open rows in 3272 s, with one more simulation sharing the
+machine for its first 23 minutes.
 
 The whole macro runs with kf_ctrl co-simulated: its synthesised gate-level netlist runs in
 Icarus inside ngspice (d_cosim), behind transistor copies of its port buffers
@@ -103,7 +105,9 @@ doc/notes/ctrl-supply-count.rst).
 | project: POR_N trip on / off (0 / 70 C) | <= 1.55 V; >= 0.6 V | 1.45, 1.28 / 1.15, 0.96 | 1.51, 1.34 / 1.21, 1.02 | 1.39, 1.22 / 1.10, 0.90 | 0.04 V |
 
 "none": at -0.5 V in the residue comparator takes no decision (doc/notes/residue-negative-common-mode.rst).
-Supply power is a row at tt only; the other corners are given for reference.
+Supply power is a row at tt only; the other corners are given for reference. The harvest
+at tt again with a 0.2 us step limit (once, outside CI): the same codes, 100.14 uW, ratio
+0.858 after the freeze (147,425 time points).
 
 Time points (budgets of the kimflip architecture, section 6, now project rows) and run time
 of each bench in that CI run, summed over its runs (one thread a run):

@@ -94,9 +94,9 @@ CWBB BB VSS 1.5p
 * Drawn as a gate-off PMOS (gate and body on BT) whose VHIGH-side junction is the diode
 * (the kit's diode cell stalls the transient, doc/notes/flipsw-kit-diodes.rst).
 XDCH VHIGH BT BT BT sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=200 as=2.9 pd=60 ps=20.58 nrd=0.029 nrs=0.029
-* BT's n-well to substrate (400 um2, always reverse biased): the kit's combined models carry
-* no n-well/substrate diode, so it stands here as its capacitance, estimated 0.1 pF
-CNWB BT VSS 0.1p
+* BT's n-well to substrate (400 um2, perimeter 80 um, always reverse biased): the kit's
+* ps2nw junction without its series resistor, as the deep n-well junctions below
+DNWB VSS BT kf_ps2nw area=400 pj=80
 * BB to VSS while off: W/L 20/0.5 at Vgs = VDD pulls BB down in a few ns and carries the
 * recharge current (about 10 mA peak); off (gate 0) while BB follows S up to 3.7 V.
 XMBB BB BBG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
@@ -173,6 +173,8 @@ XDCG VHIGH VCG VCG VCG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=5 as=0.29 pd=10
 XCCG VCG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * ================= command logic (VDD, sky130_fd_sc_hd) =================
+* CJ*: 3 fF on each hd output, its drain junctions and local wire (the kit's cell netlists
+* carry no junction areas)
 * one delay stage: an hd inverter (FB = not FLIP_G), a g5v0d10v5 inverter (PMOS W/L 1/0.5,
 * NMOS 0.42/0.5) into MIM, and an hd buffer: D1 follows FLIP_G's rise within a few ns (the
 * PMOS charging 120 fF) and its fall one stage later (the NMOS discharging it: D1 falls
@@ -185,10 +187,12 @@ XCCG VCG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * D1 at VDD, doc/notes/startup-floating-driver.rst). (RC stages of kf_rxhigh here stalled
 * the transient at the fast edges of kf_oneshot's FLIP: doc/notes/flipsw-rxhigh-delay.rst.)
 XB0 FLIP_G VSS VSS VDD VDD FB sky130_fd_sc_hd__inv_1
+CJFB FB VSS 3f
 XD1P DB FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XD1N DB FB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XCD1 DB VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 XB1 DB VSS VSS VDD VDD D1 sky130_fd_sc_hd__buf_1
+CJD1 D1 VSS 3f
 * BB is held at VSS (MBB) except while FLIP_G or DL is high: released as FLIP_G rises;
 * held again as DL falls, so that BB, and BT with it, is on its way to VSS while S falls
 * after the opening (one stage later, BT - S reached 6.2 V at a late opening:
@@ -204,7 +208,9 @@ XD2P DC FB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XD2N DC FB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 XCD2 DC VSS sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
 XB2 DC VSS VSS VDD VDD DL sky130_fd_sc_hd__buf_1
+CJDL DL VSS 3f
 XNB DL FB VSS VSS VDD VDD BBG sky130_fd_sc_hd__nor2b_1
+CJBBG BBG VSS 3f
 
 * ================= clamps (100 mA each, guard-ringed in layout) =================
 * n+/p-sub to VSS and p+/n-well to VRECT on each of LX, VHAR_P, VHAR_N. Each is drawn as
@@ -255,4 +261,10 @@ CWLX LX VSS 0.5p
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
 + js=6.1049e-017 jsw=8.1115e-016 n=1.0791 bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
 + eg=1.17 xti=1.0 tref=30
+.model kf_ps2nw d level=3 tlevc=1 area=1e12
++ cj={9.155e-005*1e-12} mj=0.4509 pb=0.5348
++ cjsw={5.822e-010*1e-6} mjsw=0.2433 php=0.5348
++ cta=0.00165 ctp=0.0008 tpb=0.0022563 tphp=0.00165
++ js=4.21e-018 jsw=4.94e-018 n=1.0791 bv=16.848 ibv=0.00106
++ eg=1.17 xti=5.2 tref=30
 .ends kf_flipsw

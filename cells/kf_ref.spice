@@ -65,12 +65,18 @@ xmnz Z   G   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=5 ad=1.45 as=1.45 pd=10.
 * CZ 20 fF: keeps Z at VSS while nothing drives it at power-up, small so that the net 10 nA
 * lifts Z within about 10 us once the trip is passed
 xcz  Z   VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-* level shift down: a thick-oxide inverter on VDD takes Z's 0/VHIGH swing (|Vgs| <= 5.5 V)
-* and gives ZB on 0/VDD; W/L small, it switches once per power-up
-xmpi ZB  Z   VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-xmni ZB  Z   VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* READY driven by a logic inverter on VDD
+* cascode, gate on VT, as the POR branch's: ZN stops at VT less a threshold (2.2-2.7 V), so
+* the inverter's gate no longer sees VHIGH (5.44 V at ff_hot without it)
+xczn Z   VT  ZN  VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
+* CZN 18 fF: keeps ZN at VSS while nothing drives it (VHIGH absent)
+xczc ZN  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* level shift down: a thick-oxide inverter on VDD; ZN is above VDD when high, so its PMOS
+* is off; W/L small, it switches once per power-up
+xmpi ZB  ZN  VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+xmni ZB  ZN  VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* READY driven by a logic inverter on VDD; 5 fF: its output junctions and local wire
 xinv ZB  VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_1
+cjrdy READY VSS 5f
 
 * ---- POR_N: kf_ctrl's VDD power-on reset, on the VHIGH side with the reference's currents
 * (the kimflip architecture, section 5, power-up). Low while VDD is under the detector's
@@ -152,6 +158,7 @@ xmnp PB  DTN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2
 * XNPU passes VDD to PB while RST is high (up to about 1 V), also below the thick PMOS's
 * threshold (about 1 V), so POR_N is low from the VDD where the kit inverter works
 xnpu VDD RST PB  VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-* POR_N driven by a logic inverter on VDD, as READY
+* POR_N driven by a logic inverter on VDD, as READY; 5 fF: its output junctions and wire
 xpor PB  VSS VSS VDD VDD POR_N sky130_fd_sc_hd__inv_1
+cjpor POR_N VSS 5f
 .ends kf_ref

@@ -1,18 +1,4 @@
-* kf_bridge: gate-cross-coupled full-bridge rectifier with the output switch S_OUT.
-* kimflip architecture, section 3 (row kf_bridge); design review R0, R4.
-*
-* N1/N2 (low side) and P1/P2 (high side, sources on VTOP) are cross-coupled on the piezo
-* terminals. S_OUT (PMOS, VTOP to VRECT, n-well on VRECT) conducts only while FWD = 1, i.e.
-* while a low-side comparator sees forward current: with flipping disabled the bridge then
-* rectifies instead of feeding VRECT back into CP, and during a flip P1/P2 cannot leak VRECT
-* into the ring. S_OUT's gate swings 0/VRECT from a level shifter and driver on VRECT, so no
-* terminal pair of S_OUT exceeds VRECT + 0.7 V even with VTOP at -0.7 V.
-*
-* Currents: the harvester gives at most 60 uA, so the bridge is sized for resistance, not
-* for current: Ron about 1 kohm at |Vgs| = 3 V on every path device, which also makes
-* VHAR_x = -15 mV (the zero-crossing comparator's falling threshold) mean a forward current
-* of about 15 uA. Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um (one
-* contacted diffusion strip a side).
+* kf_bridge: gate-cross-coupled full-bridge rectifier with the output switch S_OUT
 .subckt kf_bridge VHAR_P VHAR_N VRECT FWD VDD VSS
 
 * ---- low side: Ron about 1 kohm at Vgs 3 V (W/L 4.4, tt); small, so that the charge N1/N2

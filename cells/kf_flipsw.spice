@@ -1,46 +1,4 @@
-* kf_flipsw: back-to-back flip switches M1-M2 with a bootstrapped gate driver, the clamp
-* diodes of LX, VHAR_P and VHAR_N, and LX's snubber.
-* kimflip architecture, section 3 (row kf_flipsw); design review R3 (clamps, floating S),
-* R4 (ratings), R6 (snubber).
-*
-* Nodes
-*   S    common source of M1-M2 = their isolated p-well (in a deep n-well on VHIGH). Never
-*        held at VSS: it floats while the switches are off, with a one-way clamp (XSCL) that
-*        keeps it above -0.7 V.
-*   G    common gate. Off: tied to S by the driver's NMOS (the tie). On: driven to BT.
-*   BT   bootstrap top plate. Charged from VHIGH through a p+/n-well diode while off; its
-*        n-well holds every PMOS of the floating driver, so it is their body.
-*   BB   bootstrap bottom plate. Held at VSS while off (MBB, and MBH whatever VDD does);
-*        joined to S while on (MBS, gate G, in the S p-well), so Vgs = Vboot*C/(C+Cg) whatever
-*        S does. BB is also the ground rail of the floating driver; its NMOS sit in a second
-*        isolated p-well tied to BB.
-*   N1   the driver's command node (BT/BB rails); N2, N3, N4 its inverter chain; N4 drives
-*        G's stage: N1 high = switches on.
-* Control by level, not by pulses: D1 (FLIP_G with its falling edge delayed by one
-* inverter-and-MIM stage) sinks a few uA from VSS through a VHIGH-gated cascode out of a PMOS
-* mirror on BT, whose 8x output lifts N1 against a pull-down to BB (a long NMOS, gate BT).
-* N1 is high exactly while D1 is, and low whenever no current comes: the off state is the
-* only state of the floating domain without a command, at the operating point, while VHIGH
-* or VDD ramp and between flips (no latch, nothing to set or miss). The domain takes current
-* only while D1 is high (about 14 uA for the flip's 2 us, from C_BOOT: 0.35 V of droop).
-* Power-up: while BT - BB is about 1 V every NMOS of the domain is below threshold, so the
-* pull-down cannot hold N1; N1 then sits where its capacitances put it. A 20 fF MIM from N1
-* to BB (4x N1's capacitance to BT) keeps it within 0.2 of BT - BB of BB, and a weak PMOS on
-* INS (gate BB) carries INS's displacement current instead of the mirror's diode, so the
-* chain reads off while it first works (G - S stayed under 0.05 V over the ramp, startup
-* bench, tt, ss_cold and ff_hot, at 2 us and 0.2 us step limits). The command itself needs
-* VDD valid: D1's slow edge is made by an NMOS discharging its node, so D1 is low while VDD
-* is below the thick devices' threshold (a PMOS charging it, as before, left D1 at VDD there
-* and the sink on: doc/notes/startup-floating-driver.rst).
-* BB is released by MBB (gate NOR(FLIP_G, DL)) as FLIP_G rises, a few ns before D1 rises,
-* and held again as DL, a slower copy of D1, falls.
-* Opening delay: FLIP_G falls -> D1 falls (one delay stage) -> the mirror stops -> N1 falls
-* -> G: 10-25 ns after FLIP_G falls (flip bench, t_open_ns: 17.6-18.0 ns at tt, 24.2-24.8
-* at ss_cold, 15.5-15.8 at ff_hot), so the residue comparator, strobed by the same falling
-* edge, decides while the switches still conduct.
-*
-* Junction areas: ad = as = w*0.29 um, pd = ps = 2*(w+0.29) um per finger (one contacted
-* strip a side); nrd = nrs = 0.29/w.
+* kf_flipsw: back-to-back flip switches with bootstrapped driver, clamps and LX snubber
 .subckt kf_flipsw FLIP_G LX VHAR_P VHAR_N VRECT VHIGH VDD VSS
 
 * ================= main switches =================

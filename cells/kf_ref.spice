@@ -1,21 +1,4 @@
-* kf_ref: nanoamp beta-multiplier reference on VHIGH, with start-up and READY.
-*
-* Principle (the kimflip architecture, section 3): M1 (one unit) and M2 (four units, K = 4)
-* in weak inversion carry the same current, set by the PMOS mirror MP1/MP2; M2's source sits
-* on R (kf_rxhigh), so I = n*Ut*ln(K)/R. The kit's g5v0d10v5 NMOS shows n about 1.7 at
-* 20-30 nA (62 mV across R at 27 C, against 46 mV for n = 1.3), so R is 3.4 Mohm, not the
-* 2.3 Mohm first planned, for about 20 nA a branch at 27 C, 5 V
-* (doc/notes/ref-slope-factor.rst).
-* The positive feedback loop gain is 1/(1 + gm*R) = 1/(1 + ln K) = 0.42 in weak inversion.
-* It cannot run on VDD: Vgs(M1) + Vsg(MP1) at 20 nA reaches 1.6-1.8 V at ss, 0 C.
-* Outputs: NMOS copies of M1 sink about 20 nA from IBZ and IBOS (the VDD blocks take that
-* current in a diode-connected PMOS to VDD). READY (VDD level) rises once the reference
-* current flows and VHIGH exceeds a threshold of 3.8-4.2 V at tt over 0-70 C (the plan:
-* 4.3 V; it must stay below the 4.5 V supply minimum at ss, 0 C:
-* doc/notes/ref-ready-stack.rst). POR_N (VDD level), kf_ctrl's power-on reset, rises once
-* VDD has been valid for 0.56-2.35 ms, whichever supply came first (its section below).
-* Nodes: G = NMOS gate line (M1 diode), PG = PMOS gate line (MP2 diode), S = M2 source.
-* Diffusions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29), nrd = nrs = 0.29/W (one finger).
+* kf_ref: nanoamp beta-multiplier reference on VHIGH, with start-up and READY
 .subckt kf_ref IBZ IBOS READY POR_N VHIGH VDD VSS
 
 * ---- core: K = 4 weak-inversion pair; W/L = 2 keeps 20 nA in weak inversion (a W/L of 10
@@ -79,7 +62,7 @@ xinv ZB  VSS VSS VDD VDD READY sky130_fd_sc_hd__inv_1
 cjrdy READY VSS 5f
 
 * ---- POR_N: kf_ctrl's VDD power-on reset, on the VHIGH side with the reference's currents
-* (the kimflip architecture, section 5, power-up). Low while VDD is under the detector's
+* Low while VDD is under the detector's
 * trip, and for a delay after it; falls again when VDD drops under the trip less its
 * hysteresis. Trip (VDD rising / falling): 1.51 / 1.34 V at ss, 0 C; 1.10 / 0.91 V at ff,
 * 70 C. POR_N rises 0.56-2.35 ms after VDD reaches 1.62 V (corners at 0 and 70 C, and 10

@@ -1,45 +1,4 @@
-* kf_zcd: the zero-crossing comparator pair that senses the bridge's low-side nodes.
-* kimflip architecture, section 3 (row kf_zcd); design review R1.
-*
-* Each comparator is a PMOS-input pair in weak inversion (inputs VHAR_x against VSS; the
-* inputs are g5v0d10v5 gates because they see up to VRECT + 0.7 V and down to -0.7 V) with an
-* NMOS mirror load whose ratio k is switched by the output: the first stage trips where
-* Ia = k*Ib, i.e. at Vin = -n*Ut*ln(k).
-*   ZC low  (forward current): k = 0.968 -> rises when VHAR_x > +2 mV  (reverse current)
-*   ZC high (reverse current): k = 1.373 -> falls only when VHAR_x < -15 mV (forward current
-*   of at least 15 uA through the low-side device's 1 kohm)
-* (n*Ut about 49 mV here: k set from the zcd bench's measured thresholds, +1.9 / -15.1 mV;
-* with the input path below, +1.86 / -15.77 mV at tt.)
-* The switched part of the mirror closes the loop regeneratively, so the output snaps.
-* Input path: VHAR_x reaches the pair's gate G through 230 kohm and a pass device whose gate
-* is VDD, with a clamp from VSS on G. G follows VHAR_x between about -0.3 V and VDD less a
-* threshold (1.08 V tt, 0.82 V ss_cold, 1.37 V ff_hot), so a flip (VHAR_x from VRECT to 0) or
-* an opening that leaves the inductor's current in VHAR_x's clamp (-1.2 V, then -0.7 V) moves
-* the pair's tail and well by tenths of a volt, not by 1.9 V: the tail, the mirror diode DB
-* and DA are back within about 4 us of the clamp's end instead of 11 us
-* (doc/notes/zcd-overload-false-forward.rst).
-* Qualified by the other terminal: a low-side device conducts forward only while its gate,
-* the other piezo terminal, is high. While VBF passes through zero both gates are low, the
-* low-side node is held only by junctions and can sit at -20 mV with nA of displacement
-* current; without the qualifier that reads as forward current, closes S_OUT and feeds VRECT
-* into CP (doc/notes/zcd-false-forward.rst). So while the other terminal is below about half
-* of VRECT (1.38 V tt, 1.59 V ss_cold, 1.35 V ff_hot: the zcd bench) the comparator is held in
-* its reverse state (ZC high, falling threshold -15 mV) with its first stage discharged. The
-* hold is taken within 0.2-1.1 us of the other terminal's fall (3 V/us, as in a flip) and let
-* go 15-21 us after it has risen, so that the other terminal's overshoot at a flip's end does
-* not let go of it while the flip's undershoot is still in the first stage.
-* Held during a flip: while FLIP is high both comparators are held in their reverse state the
-* same way (the hold node OHB pulled to VDD), and let go 15-21 us after FLIP falls. At a flip
-* from state B the closing takes 50-60 pC from the ring's common mode into LX's capacitance
-* and snubber, VHAR_P sits 0.3-0.8 V below VSS for the flip's 2 us with the low side feeding
-* it, and VHAR_N is high, so the qualifier does not hold ZC_P: whether ZC_P then read forward
-* (and FWD closed S_OUT at the flip's end) depended on the step limit (flipev, tt, state B:
-* FWD high for 0.31 us after the flip at 2 us, not at 0.2 us;
-* doc/notes/zcd-flip-common-mode.rst). No forward reading means anything during a flip.
-* Bias: kf_ref sinks about 20 nA from IBZ; MB takes it as a diode to VDD and mirrors it:
-* tail 50 nA (x2.5), second stage 20 nA (x1) for each comparator, and a 6 nA NMOS bias VBN
-* for the input clamps and the qualifiers: about 100 nA for the pair with the output
-* inverters idle (the zcd bench), within 150 nA.
+* kf_zcd: the zero-crossing comparator pair that senses the bridge's low-side nodes
 .subckt kf_zcd VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD VSS
 * FLIPB = not FLIP for the holds' pull-ups (minimum devices; FLIP's load about 2 fF)
 XFIP FLIPB FLIP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69

@@ -398,3 +398,55 @@ The review's cases
   covers reset with READY low and KILL on a stuck flip on the logic alone.
 - ``make rc-extremes`` (R2): the oneshot bench at ss_cold (res and cap high, 0 C) and
   ff_hot (low, 70 C): see the one-shot table.
+
+Corner crossings (``make crossings``: ``signoff sim benches/crossings.toml BENCH --corner C``)
+----------------------------------------------------------------------------------------------
+
+Each block's shortest bench, once, outside CI, at the crossings that the specification's
+ranges allow, beside the three sign-off corners (ss_cold is already slow, cold, VDD 1.62 V,
+VHIGH 4.5 V). The crossings (``benches/crossings.toml``): ff_hot_lo (ff, 70 C, VDD 1.62 V,
+VHIGH 4.5 V, R and C low), ss_cold_rclo (ss, 0 C, VDD 1.62, VHIGH 4.5, R and C low),
+ff_hot_rchi (ff, 70 C, VDD 1.98, VHIGH 5.5, R and C high), tt_vdd_hi_vh_lo (tt, 27 C, VDD
+1.98, VHIGH 4.5) and tt_vdd_lo_vh_hi (tt, 27 C, VDD 1.62, VHIGH 5.5). Schematic, nominal
+(no mismatch), run on the cells of this landing except where a row says otherwise.
+
+Reference (``ref``; its rows' limits in brackets; each pair at 0 / 70 C):
+
+================= ============ ============ ============ ======================== ===========
+crossing          t_start (us) loop gain    POR_N (us)   trip on, off (V)         IBOS (nA)
+                  [<= 500]     [<= 0.9]     [>= 500]     [<= 1.55; >= 0.6]
+================= ============ ============ ============ ======================== ===========
+ff_hot_lo         4.0 / 1.9    0.369-0.379  1148 / 732   1.38, 1.22 / 1.08, 0.90  20.4 / 28.4
+ss_cold_rclo      6.1 / 1.8    0.371-0.382  1264 / 816   1.54, 1.37 / 1.25, 1.06  20.1 / 28.0
+ff_hot_rchi       23.6 / 20.0  0.348-0.361  1730 / 1098  1.37, 1.18 / 1.07, 0.86  17.6 / 24.6
+tt_vdd_hi_vh_lo   7.5 / 1.9    0.369-0.380  1548 / 958   1.45, 1.27 / 1.15, 0.95  17.6 / 24.6
+tt_vdd_lo_vh_hi   3.5 / 1.9    0.350-0.363  1440 / 924   1.45, 1.29 / 1.16, 0.97  19.6 / 27.2
+================= ============ ============ ============ ======================== ===========
+
+Every row of the bench holds at every crossing; the closest is POR_N's trip at ss with R and
+C low at 0 C, 1.540 V against 1.55 V. 42-73 CPU s a crossing (both temperatures).
+
+Zero-crossing comparators (``zcd``; thresholds in mV, delays at 75 V/s):
+
+================= ======= ======== ========== ========== ========== ========= ======== =====
+crossing          rise    fall     delay rise delay fall held       qual trip release  I (nA)
+================= ======= ======== ========== ========== ========== ========= ======== =====
+ff_hot_lo         +1.69   -18.47   8.2 us     14.0 us    VDD, VDD   1.10 V    18.0 us  98
+ss_cold_rclo      +1.75   -13.46   10.9 us    18.2 us    VDD, VDD   1.59 V    12.6 us  88
+ff_hot_rchi       +1.71   -18.72   8.4 us     15.9 us    VDD, VDD   1.35 V    27.1 us  99
+tt_vdd_hi_vh_lo   +1.86   -15.82   9.4 us     17.3 us    VDD, VDD   1.39 V    20.3 us  94
+tt_vdd_lo_vh_hi   +1.86   -15.69   9.4 us     16.5 us    VDD, VDD   1.38 V    16.4 us  92
+================= ======= ======== ========== ========== ========== ========= ======== =====
+
+The overload case (VHAR_P at -1.2 V then -0.7 V) kept ZC high at every crossing. 245-275
+CPU s a run (44,000 time points).
+
+Arming (``arming``, the deck's default case: half = 1, no forced offset): every crossing armed
+(unarmed_halves 0), TRIG 17.9-19.4 us after the crossing, the forward drop at the peak
+current 60.3-67.4 mV; 2,020-2,099 time points, about 8 CPU s a run.
+
+Flip path (``flip``, five widths 1.95-2.35 us from VBF = +3 V) with the residue comparator of
+the previous landing: flip ratios 0.816-0.860 at the five widths, t_open 17.2-21.6 ns, at every
+crossing; at tt_vdd_lo_vh_hi (VDD 1.62 V, VHIGH 5.5 V) that comparator's RES read 0 at
+1.95 and 2.05 us (11.3 and 5.8 mA at the opening, which must read 1) and 0 at 2.25 us (right):
+its decisions there did not follow its input. 19-29 CPU s a run.

@@ -450,3 +450,16 @@ the previous landing: flip ratios 0.816-0.860 at the five widths, t_open 17.2-21
 crossing; at tt_vdd_lo_vh_hi (VDD 1.62 V, VHIGH 5.5 V) that comparator's RES read 0 at
 1.95 and 2.05 us (11.3 and 5.8 mA at the opening, which must read 1) and 0 at 2.25 us (right):
 its decisions there did not follow its input. 19-29 CPU s a run.
+
+One-shot layout: the device kinds (``make layout-devices``)
+-----------------------------------------------------------
+
+``layout/kf_oneshot.py devices`` draws each device kind that kf_oneshot uses, alone, with
+klayout.db (g5v0d10v5 PMOS 2/20 and NMOS 2/0.5 with their taps, a 10 x 10 um
+cap_mim_m3_1, xhigh_po and high_po of 0.35 x 10 um with a substrate tap, and an hd inv_1
+beside a tap cell from the kit's GDS), and ``signoff run layout/devices.toml --only
+drc,lvs`` checks them: DRC (the kit's KLayout deck and Magic's full rules) 6 of 6 clean, LVS
+6 of 6 matched, 11 s in all. On the way: a PMOS of L = 20 um with one tap failed LU.3 (its
+drain 20 um from the tap; a tap at each end), li.5 (0.08 um of li beyond the end contacts),
+mcon spacing 0.19 um and m1's 0.083 um2 area, a substrate tap's licon.7 (0.12 um of tap in
+one direction). The array itself is not drawn yet.

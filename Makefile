@@ -56,10 +56,10 @@ test-ctrl: ctrl
 
 # ---- device ratings: the control lines that measure every g5v0d10v5 device of a bench
 RATED_BENCHES := harvest sweep
-NETLISTS := $(wildcard cells/*.spice) top/kimflip.spice
+NETLISTS := $(wildcard cells/*.spice) top/kimflip.spice top/kf_glue.spice
 ratings: $(foreach b,$(RATED_BENCHES),build/ratings/$(b)_meas.inc)
 
-build/ratings/%_meas.inc: benches/%.sp $(NETLISTS) scripts/ratings_ctl.py
+build/ratings/%_meas.inc: benches/%.sp $(NETLISTS) $(wildcard benches/*.inc) scripts/ratings_ctl.py
 	@mkdir -p build/ratings
 	python3 scripts/ratings_ctl.py $< build/ratings/$* $(NETLISTS)
 
@@ -82,9 +82,9 @@ test: deps all
 
 # ---- benches outside CI (benches/extra.toml); their results are recorded in doc/runs.rst
 EXTRA := benches/extra.toml
-.PHONY: oneshot cal sweep zcd flip weak phase supply-order rc-extremes
+.PHONY: oneshot cal sweep sweepoff tswap arming zcdoff zcd flip weak phase supply-order rc-extremes
 # CI's benches one at a time at every corner, with their samples (signoff/kimflip.toml)
-oneshot cal sweep: all
+oneshot cal sweep sweepoff tswap arming zcdoff: all
 	signoff sim $(CONFIG) $@
 zcd flip weak: all
 	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done

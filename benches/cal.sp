@@ -1,34 +1,4 @@
-* cal: the start-up search on single flips of the real flip path, and the frozen code's flip ratio
-* kimflip specification, section 5 (row 3, across mismatch); kimflip architecture, sections 4
-* and 6 (bench cal); design review S3 (the specification's harvester where the zero-crossing
-* comparators decide).
-*
-* top/kimflip.spice on transistors (bridge, zero-crossing comparators, glue, one-shot, flip
-* switches, residue comparator, reference) with the specification's harvester (60 uA, 200 Hz,
-* 10 nF, 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF)
-* and supplies through 10 ohm with 100 nF, as in benches/fixture.inc. kf_ctrl is a stand-in
-* whose outputs come from bench sources through sky130_fd_sc_hd__buf_1 (DELAY = code,
-* CAL_DONE = cald, ARMED high, KILL low) and whose inputs each carry one
-* sky130_fd_sc_hd__inv_1 and 5 fF (benches/cosim/kf_ctrl_standin.inc); the search is written
-* in the deck instead, with kf_ctrl's rule (rtl/kf_ctrl.sv): DELAY starts at 100000 with
-* CAL_DONE low; each flip decides the bit under test, MSB first: early (the switch current
-* still in the flip's direction at FLIP's fall: early = RES xor dir, dir = 0 from state A)
-* keeps the bit, late clears it, and the next lower bit is set; six decisions freeze the code.
-* Each flip is one transient that starts tlead before the piezo current's zero crossing, in
-* state A (VHAR_P at VRECT, VHAR_N at VSS, ZC_N low) or state B (the mirror image), as in
-* benches/flipev.sp: the zero-crossing comparator sees the specification's 60 uA at 200 Hz and
-* fires TRIG through the glue when it reads reverse current. The flips alternate A, B, A, ...
-* as successive crossings do; the seventh, in state A, has the frozen code with CAL_DONE high.
-* Each transient ends after FLIP falls, at a bound from the code; Gear, step limit tmax (5 us:
-* the flip's steps are set by the step control).
-* One mismatch sample a run (`--samples N`): a run keeps its mismatch across alterparam and
-* reset.
-*
-* Printed: ratio (the seventh flip's |VBF 1 us after FLIP falls| / |VBF at FLIP's rise|, the
-* frozen code with CAL_DONE high; row flip_ratio), code (the frozen code), w_frozen_us (its
-* FLIP width), ratio_1 ... ratio_6 (the search's flips, for the record), t_trig_us (the
-* seventh flip's TRIG after the current's zero crossing), pts_max (the most time points of
-* one flip's transient; budget 300), pts_total.
+* cal
 
 .param code = 32
 .param cald = 0
@@ -109,7 +79,6 @@ REN ENS FLIP_EN 100
 .csparam vhalf = {vdd/2}
 
 .control
-save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.trig)
 let vh = vhalf
 let ptsmax = 0
 let ptssum = 0
@@ -125,6 +94,8 @@ while nf le 7
   alterparam cald = $&cd
   alterparam dir = $&dp
   reset
+  * a reset forgets the save list (every node and branch would be kept)
+  save v(vhar_p) v(vhar_n) v(xk.flip) v(xk.res) v(xk.trig) v(xk.xfs.g) v(xk.xfs.s) i(lf)
   * the run's end: TRIG up to 160 us after the crossing (the comparator's delay, 10-16 us,
   * and its offset: 1 mV is 13 us at the crossing's 75 V/s), then the width (at most
   * 8 us*13/(76 - code): kf_oneshot's law with W(63) <= 8 us), then 1 us
@@ -147,16 +118,45 @@ while nf le 7
   let ratio = abs(vb1)/abs(vb0)
   meas tran resv find v(xk.res) at=$&ta
   let resn = resv gt vh
-  let early = (resn + dirb) eq 1
   let w_us = (tf - tr)*1e6
-  echo "cal: flip $&nf, state $&dp, code $&code, CAL_DONE $&cd, width $&w_us us, RES $&resn, early $&early, ratio $&ratio, points $&npts"
+  echo "cal: flip $&nf, state $&dp, code $&code, CAL_DONE $&cd, width $&w_us us, RES $&resn, ratio $&ratio, points $&npts"
+  if (nf eq 1) or (nf eq 7)
+    * the flip's timing error: from the switches' opening (G - S through 1 V) to the zero
+    * of the inductor's current, read from the current and its slope in the 20 ns before
+    * the opening on the ring's sine (1/sqrt(47 uH*10 nF)); positive while the current
+    * still flows in the flip's direction (early). In codes: the code whose width by
+    * kf_oneshot's law, W proportional to 1/(76 - D) (76.5 - D with CAL_DONE low), is the
+    * flip's width plus that error, less the flip's code.
+    let vgsw = v(xk.xfs.g) - v(xk.xfs.s)
+    meas tran topen when vgsw=1.0 fall=1 from=$&tf
+    let tpre = topen - 20n
+    meas tran il_open find i(lf) at=$&topen
+    meas tran il_pre find i(lf) at=$&tpre
+    let om = 1/sqrt(47u*10n)
+    let yy = dp*il_open*om
+    let xx = -dp*(il_open - il_pre)/20n
+    if xx gt 0
+      let phi = atan(yy/xx)
+    else
+      let phi = 1.5707963 + atan(-xx/yy)
+    end
+    let terr_ns = phi/om*1e9
+    let dzero = 76 + 0.5*(1 - cd) - code
+    let terr_codes = dzero*(1 - w_us*1e3/(w_us*1e3 + terr_ns))
+    let il_open_ua = dp*il_open*1e6
+    if nf eq 1
+      echo "i_open_ua_c32 = $&il_open_ua"
+      echo "terr_ns_c32 = $&terr_ns"
+      echo "terr_codes_c32 = $&terr_codes"
+    else
+      echo "i_open_ua_frozen = $&il_open_ua"
+      echo "terr_ns_frozen = $&terr_ns"
+      echo "terr_codes_frozen = $&terr_codes"
+    end
+  end
   if nf lt 7
     echo "ratio_$&nf = $&ratio"
-    if early = 0
-      let code = code - under
-    end
-    let under = floor(under/2)
-    let code = code + under
+.include benches/ctrl_rule.inc
   else
     let t_trig_us = (ttr - tleadc)*1e6
     echo "code = $&code"

@@ -1,35 +1,5 @@
-* arming: forward current seen and ARMED set in a conduction half period, with forced offsets
-* kimflip specification, sections 2 and 5 (rows 1 and 2); kimflip architecture, sections 3
-* and 5 (zero-crossing offset against forward drop) and 6 (bench arming); design review S3
-* and T3.
-*
-* kf_bridge, kf_zcd, the glue (FWD = nand2(ZC_P, ZC_N) into kf_bridge; TRIG =
-* and4(ZC_P, ZC_N, ARMED, FLIP_EN), loaded by a sky130_fd_sc_hd__nand2_1 for the one-shot's
-* input), kf_ref for the bias currents (IBOS into a unit of the one-shot's input diode) and
-* kf_ctrl co-simulated (benches/cosim/kf_ctrl_cosim.spice, build/rtl/kf_ctrl_cosim.vvp from
-* `make`) with the 4 kHz clock (10 ns edges, through 100 ohm; RST_N released at 20 us, so the
-* logic starts from reset). No flip path: FLIP and RES are held low by bench sources through
-* 1 kohm. The specification's harvester (60 uA, 200 Hz, CP 10 nF, RP 1 Mohm); VRECT held at
-* 3.0 V by a source behind 10 ohm with 100 nF; VHIGH and VDD through 10 ohm.
-* The run starts as a flip has just ended: half = 1, VBF = +2.6 V (VHAR_P at 2.6 V, VHAR_N at
-* VSS) with the piezo current's zero crossing 5 us before, charging VBF up, so VHAR_P reaches
-* VRECT and VHAR_N's low-side device conducts forward (state A) until the next crossing at
-* 2.495 ms; half = -1 is the mirror image (VHAR_P's low side, state B). Both comparators
-* start in their reverse state (ZC high), as the flip's hold leaves them. The run ends
-* 250 us after the next crossing.
-* Offsets: VOZP and VOZN, in series with each comparator's input, both zoff: a comparator
-* sees V(VHAR_x) - zoff, so zoff = -10 mV moves its falling threshold from -15 to -25 mV at the
-* pin (the forward drop must then reach 25 mV) and zoff = +10 mV its rising threshold from +2
-* to +12 mV. +-10 mV is the plan's untrimmed 3-sigma budget (kimflip architecture, section 3).
-*
-* Printed: fwd_seen (1: FWD rose during the half period), armed (1: ARMED high at the next
-* crossing), unarmed_halves (1 - armed: the row), trig (1: TRIG rose within 250 us after the
-* crossing), t_trig_us (TRIG's first high time point from 250 us before the crossing,
-* relative to the crossing; -1 without one), fwd_drop_mv (the
-* forward low side's drop -V(VHAR_x) at the piezo current's peak, 1.245 ms), fwd_drop_max_mv
-* (its largest), t_fwd_us (FWD's first rise), t_armed_us (ARMED's first rise), time_points
-* (budget 5,000), tmax_us.
-* Deck parameters: half (1, -1), zoff (V), clk_at (the clock's first rising edge), tmax.
+* arming
+
 .param half = 1
 .param zoff = 0
 .param ip = 60u
@@ -51,9 +21,9 @@ XRF IBZ IBOS READY POR_N VHIGH VDD 0 kf_ref
 * IBOS into one unit of the one-shot's input diode (two PMOS W/L 2/20 in series)
 XPB1 IBOS IBOS PB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XPB2 PB IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
-* ---- the glue, as in top/kimflip.spice
-XG1 ZC_P ZC_N 0 0 VDD VDD FWD sky130_fd_sc_hd__nand2_1
-XG2 ZC_P ZC_N ARMED FLIP_EN 0 0 VDD VDD TRIG sky130_fd_sc_hd__and4_1
+* ---- the glue (FLIP_G unloaded: no flip path)
+.include top/kf_glue.spice
+XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL FWD TRIG FLIP_G VDD 0 kf_glue
 XTL TRIG VDD 0 0 VDD VDD TLD sky130_fd_sc_hd__nand2_1
 XCT CLK RST_N READY POR_N ZC_P ZC_N FLIP RES D0 D1 D2 D3 D4 D5 CALD ARMED KILL VDD 0 kf_ctrl
 * estimated wire loads, as in the top level

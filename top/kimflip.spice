@@ -1,7 +1,7 @@
-* kimflip: the whole macro. It only wires the leaf blocks (cells/), three glue cells of
-* sky130_fd_sc_hd and the calibration logic kf_ctrl (rtl/kf_ctrl.sv, synthesised by `make`
-* to build/rtl/kf_ctrl.v; the whole-macro benches co-simulate it through
-* benches/cosim/kf_ctrl_cosim.spice). kimflip architecture, sections 2 and 3.
+* kimflip: the whole macro. It only wires the leaf blocks (cells/), the glue (three cells of
+* sky130_fd_sc_hd, top/kf_glue.spice) and the calibration logic kf_ctrl (rtl/kf_ctrl.sv,
+* synthesised by `make` to build/rtl/kf_ctrl.v; the whole-macro benches co-simulate it
+* through benches/cosim/kf_ctrl_cosim.spice). kimflip architecture, sections 2 and 3.
 *
 * Pins: piezo terminals VHAR_P, VHAR_N (VBF = VHAR_P - VHAR_N); LX, the inductor's far end
 * (the inductor runs from VHAR_P to LX off the core); VRECT, the rectifier output; VHIGH,
@@ -18,12 +18,8 @@ XRF IBZ IBOS READY POR_N VHIGH VDD VSS kf_ref
 XCT CLK RST_N READY POR_N ZC_P ZC_N FLIP RES DELAY0 DELAY1 DELAY2 DELAY3 DELAY4 DELAY5
 + CAL_DONE ARMED KILL VDD VSS kf_ctrl
 
-* glue (kimflip architecture, section 3): FWD = not(ZC_P and ZC_N) closes S_OUT;
-* TRIG = ZC_P and ZC_N and ARMED and FLIP_EN fires the one-shot on its rising edge;
-* FLIP_G = FLIP and not KILL drives the flip switches.
-XG1 ZC_P ZC_N VSS VSS VDD VDD FWD sky130_fd_sc_hd__nand2_1
-XG2 ZC_P ZC_N ARMED FLIP_EN VSS VSS VDD VDD TRIG sky130_fd_sc_hd__and4_1
-XG3 KILL FLIP VSS VSS VDD VDD FLIP_G sky130_fd_sc_hd__and2b_1
+* the glue: FWD into kf_bridge, TRIG into kf_oneshot, FLIP_G into kf_flipsw
+XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL FWD TRIG FLIP_G VDD VSS kf_glue
 
 * estimated wire loads between blocks (routing across the macro, about 100 um each)
 CW1 FWD VSS 10f
@@ -34,3 +30,5 @@ CW5 RES VSS 10f
 CW6 ZC_P VSS 10f
 CW7 ZC_N VSS 10f
 .ends kimflip
+
+.include top/kf_glue.spice

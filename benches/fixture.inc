@@ -1,7 +1,6 @@
-* The whole-macro bench fixture shared by the harvest, cal and the review's benches:
-* kimflip with the specification's harvester, inductor and sink (kimflip specification,
-* section 2), supplies through source resistance, a 4 kHz clock with 10 ns edges, reset and
-* flip enable. The including deck sets, as .param:
+* fixture: the whole macro with the harvester, inductor and sink, supplies through source
+* resistance, a 4 kHz clock with 10 ns edges, reset and flip enable (harvest, phase, order,
+* weak). The including deck sets, as .param:
 *   ip      piezo current amplitude (A)       ftone   its frequency (Hz)
 *   vd_at   VDD's ramp start (s)              vh_at   VHIGH's ramp start (s)
 *   rst_at  RST_N's rise (s)                  clk_at  the clock's first rising edge (s)

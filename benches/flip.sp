@@ -1,14 +1,4 @@
-* flip: single flips of kf_flipsw with kf_residue and kf_bridge, from .ic
-* The kimflip specification's harvester capacitance CP = 10 nF starts at VBF = +3.0 V with
-* no inductor current and no piezo current (IP = 0); the inductor (47 uH, 3.4 ohm, off core)
-* runs from VHAR_P to LX. kf_bridge has FWD tied low: S_OUT stays open during the flip.
-* One transient a pulse width, around the half ring period pi*sqrt(L*CP) = 2.15 us.
-* Printed for each width (ns in the name): ratio_W (|VBF after| / |VBF before|),
-* isw_open_ma_W (switch current at the opening, + from LX to VHAR_N), res_W (RES after the
-* strobe), e_vhigh_nj_W (energy from VHIGH over the flip), t_open_ns_W (strobe to opening),
-* lx_settle_us_W (opening to LX within 0.1 V of VHAR_P for good); then ron_ohm (R(M1) +
-* R(M2) + wiring at the ring's peak current), ipk_ma, and the largest device voltages seen
-* (vgs_max, vgd_max, vgb_max, vds_max) over all runs.
+* flip
 
 .param wflip = 2.15u
 .param tfl = 0.3u

@@ -1,37 +1,4 @@
-* flipev: the flip path from the zero crossing, the whole macro with a stand-in for its logic
-* kimflip architecture, sections 4 and 6 (event benches); design review of the first landing,
-* F2 and F4.
-*
-* top/kimflip.spice on transistors (bridge, zero-crossing comparators, glue, one-shot, flip
-* switches, residue comparator, reference) with the specification's harvester (60 uA, 200 Hz,
-* 10 nF, 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF)
-* and supplies through 10 ohm with 100 nF, as in benches/fixture.inc. kf_ctrl is a stand-in:
-* each output (DELAY = code, CAL_DONE low, ARMED, KILL low) comes from a bench source
-* through a sky130_fd_sc_hd__buf_1, as the co-simulated logic drives the macro through kit
-* buffers; each input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire. ARMED is cleared
-* by FLIP's rise, as kf_ctrl clears it at once (no second TRIG): an XSPICE d_dff that starts
-* set, reset by FLIP through an adc_bridge at VDD/2, out through a dac_bridge (1 ns edges)
-* into a sky130_fd_sc_hd__and2_1 with the deck parameter armed, the way the co-simulated
-* logic meets the macro. (A latch of two sky130_fd_sc_hd__nor2_1 flipped by itself within one
-* 7 ns step at the 2 us step limit, both inputs low: doc/notes/ctrl-spice-timestep.rst.)
-* The run starts tlead before the piezo current's zero crossing (IP's phase), in state A
-* (dir = 1): VHAR_P at VRECT through P1 and S_OUT, VHAR_N at VSS through N2, from the
-* operating point with the reference running (.nodeset, as the one-shot bench) and ZC_N low
-* (forward current); dir = -1 starts from state B, the mirror image (VHAR_N at VRECT, ZC_P
-* low), and the flip swings VBF from -VRECT to positive.
-* Printed: ratio (|VBF| 1 us after FLIP falls over |VBF| at FLIP's rise), width_us (FLIP at
-* VDD/2), res, zc_p, zc_n, fwd (logic states 1 us after the flip), vbf_before, vbf_after,
-* t_flip_us (FLIP's rise), pts_flip (time points from 1 us before FLIP rises to 2 us after it
-* falls), pts_run (the whole run), tmax_us (the step limit).
-* armed_after (ARMED 1 us after the flip: 0, cleared by FLIP). After the flip (from FLIP's
-* fall to the run's end, about 100 us; no forward current can flow in it, VBF being inside
-* +-VRECT): fwd_pulses (FWD high at its start plus FWD's rises at VDD/2), fwd_high_us (the
-* time FWD is high), zc_p_low_us, zc_n_low_us (the time each comparator reads forward),
-* q_back_nc (the charge the sink VS gave back, the negative part of i(vs)), q_sink_nc (the
-* net charge into VS), post_us (the window), pts_post (its time points).
-* Deck parameters: tmax, the step limit (`--at tmax=2u,0.2u`: 2 us is the whole-macro
-* benches'); code, the one-shot's DELAY (`--at code=28`: an opening early like the
-* calibration's first flips); dir, the flip's direction (`--at dir=-1`: from state B).
+* flipev
 
 .param tmax = 2u
 .param code = 32

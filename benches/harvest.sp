@@ -1,29 +1,5 @@
-* harvest: the whole kimflip macro calibrating, harvesting, then with flipping disabled
-* kimflip specification, sections 2 and 5 (rows 1, 2, 6), section 6 (ratings); kimflip
-* architecture, section 6. Every analog block, the glue and every kit cell inside a block are
-* transistors; kf_ctrl is co-simulated (its gate-level netlist in Icarus, its edge cells
-* transistors: benches/cosim/kf_ctrl_cosim.spice).
-*
-* Timeline: supplies ramp in 10 us, RST_N rises at 50 us; the reference starts and READY
-* rises; kf_ctrl leaves reset once POR_N has risen too (1.0 to 2.1 ms after the ramp over
-* the corners), so the search's first flip is at the crossing at 2.5 ms or, where POR_N is
-* later, at 5 ms; each half period of the 200 Hz tone gives one flip, six calibrate the code,
-* which is frozen at about 15.6 or 18.1 ms. Measured with flipping: 20.1 to 22.6 ms, the
-* half period after a flip with the frozen code (20 ms) at every corner, with the next one
-* (22.5 ms); a run whose CAL_DONE rose after 20 ms prints no figure with flipping.
-* FLIP_EN falls at 22.7 ms; measured without flipping: 25.1 to 27.6 ms, the half period
-* after the first zero crossing without a flip. The bridge and the flip path are symmetric
-* and the bridge clamps VBF every half period, so a half period is the steady state.
-*
-* Figures: p_flip_uw, p_noflip_uw, gain, p_supply_uw (VHIGH and VDD after the freeze,
-* with kf_ctrl's own logic from the Liberty, see below), code (the frozen
-* DELAY), cal_flips (FLIP pulses from READY's rise to CAL_DONE's), ratio_frozen (|VBF| after
-* over |VBF| before the first flip after CAL_DONE), t_ready_us, time_points (accepted time
-* points of the whole run; budget 40,000), pts_startup (of them in the first 15 us; budget
-* 2,000), pts_flip (of them around that flip; budget 1,500), v_gate_max and v_drain_max
-* (scripts/ratings.py). The logic
-* prints each code it takes and a progress line every simulated millisecond ("ctrl: ...").
-* tmax is the step limit (2 us; `--at tmax=0.2u` for the check at a ten times smaller one).
+* harvest
+
 .param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=22.7m tmax=2u
 .csparam tmax={tmax}
 .include benches/fixture.inc

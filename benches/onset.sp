@@ -1,28 +1,4 @@
-* onset: the conduction onset after a flip, whole macro without its logic (schematic)
-*
-* The kimflip macro (top/kimflip.spice, every block transistors) with the specification's
-* harvester, inductor and sink and supplies through 10 ohm with 100 nF (kimflip
-* specification, section 2; as benches/fixture.inc). kf_ctrl is a stand-in defined here:
-* its outputs hold the calibration's state between flips (DELAY = code 32, CAL_DONE high,
-* ARMED low, KILL low), each from a bench source through a sky130_fd_sc_hd__buf_1, as the
-* co-simulated logic drives the macro; each of its inputs is loaded by a
-* sky130_fd_sc_hd__inv_1 and 5 fF of wire.
-* Start (.ic): just after a flip, tfl after the zero crossing of the piezo current, the
-* reference running (.nodeset). dir = 1: after a flip from state A, VHAR_P near 0, VHAR_N at
-* vflip and the piezo current lifting VHAR_N; dir = -1: the same from state B, VHAR_N and
-* VHAR_P swapped. The run goes through the onset and about 1 ms of conduction (kimflip
-* architecture, section 4): the rising terminal reaches VRECT, forward current flows
-* through S_OUT's body diode, the other terminal falls below -15 mV through its low-side
-* device, its comparator output falls, FWD rises and S_OUT closes.
-* Figures (times from the start, us): t_vrect_us (the rising terminal crosses VRECT),
-* t_zc_us (the falling terminal's comparator output ZC_x falls through VDD/2), t_fwd_us
-* (FWD rises through VDD/2), i_sink_ua (the bridge's forward current: the current into the
-* sink over the last 50 us), i_fwd_ua (the same estimated from the falling terminal's
-* low-side drop over the nominal 1 kohm), v_top_mv (VTOP above VRECT over the last 50 us:
-* S_OUT's drop), zc_p_end,
-* zc_n_end, fwd_end (logic states at the end, 1 = above VDD/2), flip_g_max_v (FLIP_G's
-* highest level: no flip in the run), time_points.
-* Deck parameter tmax: the step limit (the whole-macro benches hold 2 us).
+* onset
 
 .param ip = 60u ftone = 200
 .param tmax = 2u

@@ -1,15 +1,5 @@
-* order: start-up calibration with either supply first and RST_N high throughout (design
-* review R5 and T4). RST_N rises at 1 ns, before either supply, so only READY and POR_N
-* (kf_ref) hold kf_ctrl in reset; VDD's ramp starts at {vd_at} and VHIGH's at {vh_at};
-* `make supply-order` runs (0, 0) (the clean sequence), (0, 100 us), (100 us, 0) and
-* (100 us, 100 us), at 0 and 70 C. The cal bench's tone (a flip every 1.67 ms).
-* The co-simulated logic starts from its simulator's own clean state: this bench cannot
-* deposit register states as VDD crosses its minimum (the Icarus power-up test,
-* tests/test_powerup.py, does, on the same gate-level netlist).
-* Figures: the frozen code and cal_done at 14.4 ms; cal_flips (FLIP pulses before CAL_DONE
-* rises: six for a clean search); t_por_us (POR_N's last rise, from the later supply
-* reaching its minimum); and the longest FLIP pulse of the run (a pulse longer than the KILL
-* guard, two clock periods, would mean a flip running on a missing reference).
+* order
+
 .param ip=90u ftone=300 vd_at=0 vh_at=0 rst_at=1n clk_at=125u en_off=1
 .csparam vddc={vdd}
 .include benches/fixture.inc

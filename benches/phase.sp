@@ -1,9 +1,5 @@
-* phase: exactly one flip a half period, whatever the clock's phase (design review R1)
-* The harvest bench's first 12.5 ms with the clock's first edge at {clk_at}; `make phase`
-* steps it over a clock period (250 us). The bench clock and tone are locked 20:1, so each
-* phase is one case of where the clock edges fall against the zero crossings.
-* Figures: the fewest and the most FLIP pulses counted in the windows of +-1.25 ms around
-* the reversals at 2.5, 5, 7.5 and 10 ms (each must be 1).
+* phase
+
 .param ip=60u ftone=200 vd_at=0 vh_at=0 rst_at=50u clk_at=125u en_off=1
 .include benches/fixture.inc
 

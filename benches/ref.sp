@@ -1,34 +1,4 @@
-* kf_ref bench: start-up, POR_N in either supply order, and the loop gain (schematic)
-*
-* Start-up: VHIGH and VDD ramp from 0 to their corner values in 100 us through 10 ohm; IBZ
-* and IBOS are each taken by a diode-connected PMOS to VDD, as in the VDD blocks; READY and
-* POR_N each drive one logic inverter. t_start_us runs from the moment both supplies reach
-* their minimum (VHIGH 4.5 V, VDD 1.62 V, less 0.5%: at ss_cold the ramps end there) to the
-* moment the IBOS current enters, for good, the band of 5% about its final value (the value
-* at the end of the run; 9999 if it stays under 5 nA). t_ready_us: READY's last rise, from
-* the same moment (negative: READY rose before both supplies reached their minimum; 9999:
-* never). t_por_us: POR_N's last rise, from the same moment (9999: never).
-* p_total_uw: VHIGH and VDD power at the end of the run, the IBZ and IBOS currents included.
-* Supply order, two more copies with the same loads:
-* - VHIGH first: VHIGH ramps in 100 us; VDD stays at 0 until 300 us, then ramps slowly
-*   (400 us) to its corner value; at 3.0 ms it falls in 400 us to 0.5 V, stays 50 us, and
-*   returns in 100 us. t_por_vh_us: POR_N's last rise before 3.0 ms, from VDD reaching its
-*   minimum; t_por_dip_us: POR_N's last rise of the run, from VDD's return to its minimum
-*   (negative if POR_N did not fall in the dip). vdd_on_v and vdd_off_v: VDD where the
-*   detector's node DV crosses VHIGH/2, falling on the slow rise and rising in the slow fall.
-* - VDD first: VDD ramps in 100 us; VHIGH stays at 0 until 300 us, then ramps in 100 us.
-*   t_por_vd_us: POR_N's last rise, from VHIGH reaching its minimum.
-* Loop gain: two more copies of kf_ref on steady supplies. In each, a 1 F capacitor from
-* the gate line G to an ac source forces v(G) at ac while leaving the operating point free.
-* Copy A: the capacitor carries (Y1 - A)*v, Y1 the admittance of the M1 side at G, A the
-* loop's own current fed back into G. Copy B: PG is also held at ac ground (1 F), which cuts
-* the loop (M2's current no longer reaches MP1): it carries Y1*v. The positive feedback
-* loop gain is T = A/Y1 = 1 - iA/iB, at 1 Hz (the gate line draws no current, so breaking
-* the loop there is exact). The three break capacitors are 1 F in the ac analysis alone and
-* 1 pF in the transient, where the copies only sit at their operating point: as 1 F, their
-* companion conductance (about 1e7 S a step) beside the copies' nA devices stalled Newton at
-* most steps (doc/notes/ref-bench-break-capacitors.rst).
-* time_points: accepted time points of the transient (budget 5,000 a run).
+* ref
 
 * supplies for the start-up copy: 100 us ramps through a real source resistance
 vhs  vhs 0 pwl(0 0 100u {vhigh})

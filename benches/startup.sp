@@ -1,21 +1,4 @@
-* startup: the supply ramp of the whole macro, with a stand-in for its logic
-* kimflip architecture, sections 4 and 6 (event benches, start-up); design review of the
-* first landing, F2 (a defined power-on state of the flip switch's floating driver).
-*
-* top/kimflip.spice on transistors with the specification's harvester (60 uA, 200 Hz, 10 nF,
-* 1 Mohm), inductor (47 uH, 3.4 ohm, 1 pF at LX), sink (3.0 V behind 10 ohm, 100 nF) and
-* supplies through 10 ohm with 100 nF, as in benches/fixture.inc. VHIGH and VDD ramp from 0
-* in 10 us together; the run starts from the operating point with every supply at 0. kf_ctrl
-* is a stand-in: each output (DELAY = code 32, CAL_DONE low, ARMED low as the logic is in
-* reset then, KILL low) comes from a bench source through a sky130_fd_sc_hd__buf_1; each
-* input carries one sky130_fd_sc_hd__inv_1 and 5 fF of wire.
-* Printed: vgs_sw_max (the largest G - S of the flip switches over the run: they must stay
-* off, G - S below 0.5 V, as FLIP_G never rises here), closed (1 if G - S ever passed 0.5 V),
-* off_end (1 if the floating driver ends in its off state: N4 - BB above 3 V, N1 - BB below
-* 0.5 V, G - S below 0.1 V), vboot_end (BT - BB at the end), bb_end, flip_seen (1 if FLIP ever
-* passed VDD/2), t_ready_us (READY through VDD/2), ready_end, time_points, pts_ramp (time
-* points of the first 15 us), tmax_us.
-* Deck parameter tmax: the step limit (`--at tmax=2u,0.2u`).
+* startup
 
 .param tmax = 2u
 .param code = 32

@@ -1,33 +1,29 @@
-* kf_zcd unit bench: thresholds, delay at the crossing slope, and the other-terminal qualifier
-* XZ1: VHAR_P ramps at 7.5 V/s (static thresholds, under 1 mV of delay error) with VHAR_N at
-*      3.0 V (the other low-side device conducting, as in the bridge's state B).
-* XZ2: VHAR_N ramps at 75 V/s (60 uA at 200 Hz through the bridge's 1 kohm low side) with
-*      VHAR_P at 3.0 V: the threshold difference to XZ1 is the delay.
-* XZ3: VHAR_P ramps as in XZ1 but VHAR_N sits at 0.5 V (both low-side devices off, as while
-*      VBF passes zero): ZC_P must stay high throughout.
-* Ramps from -40 mV to +40 mV and back, through 1 kohm; kf_ref's 20 nA sunk from each IBZ.
-* Qualifier and overload, on a supply of their own (i_na is XZ1-XZ3's):
-* XZ4: as XZ3 with VHAR_N at 1.0 V (a weak flip's end leaves VBF near -1 V): ZC_P held high.
-* XZ5: VHAR_P at -40 mV (forward), VHAR_N ramps 0 to 3 V over 20 ms: qual_trip_v, the
-*      other terminal's level at which the hold ends and ZC_P falls.
-* XZ6: VHAR_P at -40 mV, VHAR_N steps from 0 to 3 V at 1 ms: qual_release_us, from the step
-*      to ZC_P's fall.
-* XZ7: a flip that opens early: at 5 ms VHAR_P falls from 3.0 V to -1.2 V in 1 us while
-*      VHAR_N rises to 3.0 V, 0.2 us there, then the inductor's current holds VHAR_P at -0.7 V
-*      in its clamp for 2 us and VHAR_N settles at 2.5 V; VHAR_P then sits at +0.2 mV (no
-*      current): ZC_P must stay high (overload_zc_min_v, from the clamp's end to 5.5 ms).
-* Deck parameter tmax: the step limit (0.5 us; at 0.2 us the delays move by under 0.5 us, at
-* tt 9.9 / 16.9 us against 9.4 / 17.0; without a limit the solver's own steps on the 1 ms
-* ramp misread them by up to 2.5 us).
+* zcd
 .param tmax = 0.5u
 * every instance's FLIP input (the fifth pin) is held low: no flip in this bench
 XZ1 INP HI3 ZC_P1 ZC_N1 0 IBZ1 VDD 0 kf_zcd
 XZ2 HI3 INN ZC_P2 ZC_N2 0 IBZ2 VDD 0 kf_zcd
 XZ3 INP3 LO5 ZC_P3 ZC_N3 0 IBZ3 VDD 0 kf_zcd
 VDD VDD 0 {vdd}
-IBZ1 IBZ1 0 20n
-IBZ2 IBZ2 0 20n
-IBZ3 IBZ3 0 20n
+* ---- the bias: kf_ref on supplies of its own; its IBZ through a bench mirror (PMOS as
+* kf_zcd's bias diode, W/L 2/8, into an NMOS diode, W/L 2/8) to one NMOS copy a comparator
+VHB VHB 0 {vhigh}
+VDB VDB 0 {vdd}
+XRF IBZ IBOS READY POR_N VHB VDB 0 kf_ref
+* IBOS into one unit of the one-shot's input diode (two PMOS W/L 2/20 in series)
+XPB1 IBOS IBOS PB VDB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XPB2 PB IBOS VDB VDB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMPD IBZ IBZ VDB VDB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMPC NB IBZ VDB VDB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMND NB NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN1 IBZ1 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN2 IBZ2 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN3 IBZ3 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN4 IBZ4 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN5 IBZ5 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN6 IBZ6 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+XMN7 IBZ7 NB 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+.nodeset v(xrf.G)=0.66 v(xrf.PG)={vhigh-1.1} v(xrf.S)=0.06 v(xrf.X)={vhigh} v(ibos)=0.7
 VINP INPS 0 pwl(0 -40m 10.6667m 40m 21.3333m -40m)
 RINP INPS INP 1k
 RINP3 INPS INP3 1k
@@ -47,10 +43,6 @@ XZ4 INP4 LO10 ZC_P4 ZC_N4 0 IBZ4 VDD2 0 kf_zcd
 XZ5 FW5 QR5 ZC_P5 ZC_N5 0 IBZ5 VDD2 0 kf_zcd
 XZ6 FW6 QS6 ZC_P6 ZC_N6 0 IBZ6 VDD2 0 kf_zcd
 XZ7 OVP OVN ZC_P7 ZC_N7 0 IBZ7 VDD2 0 kf_zcd
-IBZ4 IBZ4 0 20n
-IBZ5 IBZ5 0 20n
-IBZ6 IBZ6 0 20n
-IBZ7 IBZ7 0 20n
 RINP4 INPS INP4 1k
 VLO10 LO10S 0 1.0
 RLO10 LO10S LO10 1k

@@ -1,5 +1,5 @@
 Benches: ngspice's reset forgets the save list
-=============================================
+==============================================
 
 Seen
   The flip-path benches set a flip's direction (or the cal bench its code, CAL_DONE and

@@ -1,5 +1,5 @@
 Single-flip benches: a behavioural release of CP's charge moved the one-shot's width
-===================================================================================
+====================================================================================
 
 Seen
   Schematic, tt, one flip of the flip path (benches/flippath.inc) at code 47 from

@@ -33,10 +33,16 @@ Fix
     direction p least at codes 17 and 56 (0.0011, 0.0370), peak 0.8579 at 47, outside
     0.3589 at code 0 and 0.7244 at 61; direction n least at 18 and 56, peak 0.8571 at 47,
     outside 0.3701 and 0.7249; ss_cold, this sweep: least at codes 8 and 51 in both
-    directions, peaks 0.8577 and 0.8564 at 41, outside at most 0.7345 (code 57). A frozen code between the two least codes (the search
+    directions, peaks 0.8577 and 0.8564 at 41, outside at most 0.7345 (code 57); ff_hot:
+    least at codes 27 and 60 (n: 28 and 60), peaks 0.8552 and 0.8546 at 53, outside at most
+    0.6388 (code 63)). A frozen code between the two least codes (the search
     with a 3-sigma offset froze 46 and 48) climbs to the sweep's best code, so the loss is
-    the one that an exhaustive sweep gives: tt, loss_offp 0.0079 (code 48) and loss_offn
-    0.0095 (46) against 0.0080 and 0.0095 from the sweep of the landing before.
+    the one that an exhaustive sweep gives. The climbs assume that one of the two frozen
+    codes lies between the two least codes (both are printed). sweepoff, this landing:
+    tt loss_offp 0.0079 (code 48), loss_offn 0.0095 (46); ss_cold 0 (41), 0.0169 (42);
+    ff_hot 0 (53), 0.0155 (54); against 0.0080 (48), 0.0095 (46); 0 (41), 0.0162 (42);
+    0 (53), 0.0153 (54) from the sweep of commit 08bcc78 in CI. Each climb ended on the
+    sweep's best code (47, 41, 53) with the sweep's ratios.
   - At tt the sweep now takes 134 flips, 1,313 CPU s (22 minutes on the same loaded
     machine, 0.50 GB), and sweepoff 22 flips, 143 CPU s: 1,456 s against 2,780 s.
     Both directions' best code (47), the search's code (47, six flips), the offset
@@ -47,3 +53,8 @@ Fix
     moves the ratio by 0.05 to 0.15) within 0.0021, the step-to-step scatter of the
     bench (doc/notes/residue-trapezoidal-decision.rst: 0.8580, 0.8573, 0.8578 at code 47
     for 50 ns, 200 ns and 1 us step limits).
+  - ss_cold and ff_hot, this landing: the sweep 1,112 and 1,233 CPU s (134 flips, at most
+    534 and 539 time points a flip), sweepoff 157 and 166 s (20 flips each); best codes 41
+    and 53, the search froze them in six flips (loss 0), ratings 4.53 / 4.53 and
+    5.44 / 6.13 V, the strobe-to-opening delay 22.1 ns (0.30 code) and 15.2 ns (0.14 code),
+    as in CI of commit 08bcc78.

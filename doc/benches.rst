@@ -215,7 +215,9 @@ terminal through 1 kohm (the bridge's low side): VHAR_P ramps from -45 mV to +30
 at 15 V/s with VHAR_N at 3.0 V (the other low side conducting), then the mirror image.
 Each threshold is the terminal's voltage where its comparator output crosses VDD/2; the
 offset is the middle of the hysteresis window. One mismatch sample a run; the rows take the
-3 sigma of 30 samples about their mean.
+sigma of 30 samples, at most a third of the 10 mV that the arming bench forces (signoff's
+3sigma statistic judges the mean plus and minus 3 sigma, and the window's middle sits at
+about -7 mV by design).
 
 ==================================== ====== ===========================================================
 figure                               unit   what it is

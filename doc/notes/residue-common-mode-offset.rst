@@ -46,3 +46,6 @@ Open
   VHAR_N was at -0.69 V 22 ns after the strobe; the same run with a 1 us step limit read the
   same. Whether the comparator decided at an input common mode below VSS (its tail then at
   about 0.7 V) or did not decide at all is not established.
+
+  Closed by the complementary comparator (doc/notes/residue-complementary-inputs.rst): 3
+  sigma 1.6-4.1 mV over -0.7 to 3.0 V in at the three corners.

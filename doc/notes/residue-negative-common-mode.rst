@@ -41,3 +41,6 @@ Fix
   residue_offset rows and search_loss_offn stay in signoff/pending; flip_ratio holds in CI,
   but a sample that decides near -0.3 V in can still read wrong. The resoff bench measures
   the offset at -0.5 V in too (residue_offset_cmneg), so that a fix is judged there.
+
+  Closed by the complementary comparator (doc/notes/residue-complementary-inputs.rst): it
+  decides from -0.7 to 3.0 V in at every corner, 3 sigma at most 3.44 mV at -0.7 V in.

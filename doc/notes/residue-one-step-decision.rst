@@ -27,3 +27,6 @@ Fix
   decision still ends within a few ns of the strobe, before the switches open (19 ns at tt).
   The offset budget (3 sigma <= 5 mV) is not re-measured with the added capacitors: their
   mismatch adds to the latch's share, which the input pair's gain divides.
+
+  The offset with these capacitors is measured in the complementary comparator's resoff runs
+  (doc/notes/residue-complementary-inputs.rst).

@@ -35,3 +35,7 @@ Open
   strobe. A cell whose regeneration the step control must follow (larger regeneration
   loads with a decision still inside the 15 ns before the switches open at ff_hot) would
   make it independent of the integrator; not done.
+
+  The complementary comparator (doc/notes/residue-complementary-inputs.rst) takes the same
+  decisions in the flip path under the trapezoidal rule at 1 ns and 0.1 ns step limits
+  (resopen, ff_hot); the flip-path benches keep Gear.

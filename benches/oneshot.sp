@@ -1,34 +1,9 @@
-* kf_oneshot bench: the pulse width at all 64 codes in one transient (schematic)
-*
-* kf_oneshot with kf_ref (its IBOS bias), VHIGH and VDD from the corner through 10 ohm.
-* The run starts from the operating point with the reference running (.nodeset), so that
-* the one-shot's bias line has settled (from a supply ramp it takes about 0.3 ms). FLIP is
-* loaded by its next stage: one sky130_fd_sc_hd__and2b_1 B input, one sky130_fd_sc_hd__inv_1
-* input (standing for the logic), 10 fF for the residue comparator's strobe input and 20 fF
-* estimated wire load. D5..D0 count 0..63, one code a slot of 9.5 us, each bit from a bench
-* source through 1 kohm with 10 ns edges; TRIG rises 1 us into each slot (1 kohm, 10 ns
-* edges, 50 ns high, a repeated PWL source). CAL_DONE high (frozen) unless the deck
-* parameter frozen is 0 (searching: the half unit on).
-* Figures: w0_us, w32_us, w63_us (FLIP's width at VDD/2 at codes 0, 32, 63), step_min_ns
-* (the smallest increase of FLIP's width from one code to the next over the 63 steps),
-* step_max_ns, bad_pulses (pulses missing or out of their slot; any voids the widths), and
-* p_avg_uw (kf_oneshot's average supply power at 400 pulses a second at code 63, from its
-* idle current and the charge of one pulse), time_points (accepted time points of the
-* run), pts_pulse (time points a pulse: the run's over its 64 pulses), tmax_ns (the step
-* limit); and FLIP's width at each code, one line a code, to compare runs.
-* Deck parameters: tmax, the step limit (`--at tmax=50n,5n` shows the widths at the bench's
-* limit and at one ten times smaller); frozen (`--at frozen=0,1` gives the widths while
-* searching and once frozen, from which the half unit's worth in codes follows).
-* Cost: 379-393 time points a pulse (24,300-25,200 a run) and 97-115 CPU s a run (30
-* mismatch samples at each corner), against the plan's 80 a pulse: the widths rest on the
-* start transients of the ramp, the level and the bias line, which a larger step limit or
-* looser tolerance integrates with errors of 10-37 ns (doc/notes/oneshot-point-budget.rst).
-* At tt the 64 widths at the 50 ns limit and at 5 ns agree within 1.0 ns (the 5 ns run
-* longer by 0.32-1.00 ns; 131,610 time points).
-
+* oneshot
 .param t0 = 5u
+* the 64 codes one a slot of 9.5 us in one transient
 .param ts = 9.5u
-.param tmax = 50n
+* step limit (`--at tmax=100n,10n` compares it with one ten times smaller)
+.param tmax = 100n
 vhs  vhs 0 {vhigh}
 rhs  vhs vhigh 10
 vds  vds 0 {vdd}
@@ -45,7 +20,8 @@ xdut trig d0 d1 d2 d3 d4 d5 cald flip ibos vddo 0 kf_oneshot
 * CAL_DONE: frozen = 1 (the default, no half unit) or 0 (searching, the half unit on);
 * `--at frozen=0,1` gives both
 .param frozen = 1
-vcd cald 0 {frozen*vdd}
+vcd scd 0 {frozen*vdd}
+rcd scd cald 1k
 
 * codes: bit i high for 2^i slots, low for 2^i slots (a binary count, one code a slot)
 vb0 s0 0 pulse(0 {vdd} {t0 + 1*ts} 10n 10n {1*ts - 10n} {2*ts})
@@ -60,37 +36,28 @@ rb2 s2 d2 1k
 rb3 s3 d3 1k
 rb4 s4 d4 1k
 rb5 s5 d5 1k
-* TRIG as a repeated PWL, not a periodic PULSE: at step limits of 1 us and more ngspice
-* lost the periodic source's breakpoints in some slots and stepped over the whole 70 ns
-* TRIG pulse (13 of 64 slots without a pulse at a 1 us limit); each PWL corner is a
-* breakpoint (doc/notes/oneshot-trig-breakpoints.rst)
+* TRIG 1 us into each slot, 10 ns edges, 50 ns high: a repeated PWL, whose corners are
+* breakpoints (doc/notes/oneshot-trig-breakpoints.rst)
 vtr st 0 pwl(0 0 1u 0 1.01u {vdd} 1.06u {vdd} 1.07u 0 {ts} 0) td={t0} r=0
 rtr st trig 1k
 
-* FLIP's next stage
-xla  la flip 0 0 vdd vdd lax sky130_fd_sc_hd__and2b_1
-xli  flip 0 0 vdd vdd lix sky130_fd_sc_hd__inv_1
-vla  la 0 0
-* the residue comparator's strobe input
-cst  flip 0 10f
-* estimated wire load
+* FLIP's next stage: the residue comparator's strobe input (a buf_1 input and an and2b_1
+* A_N input) and 20 fF of wire
+xls  flip 0 0 vdd vdd lsx sky130_fd_sc_hd__buf_1
+xla  flip lb 0 0 vdd vdd lax sky130_fd_sc_hd__and2b_1
+vlb  lb 0 0
 cwl  flip 0 20f
 
-* the reference's running state (not its zero-current one nor the kit resistor's false one)
+* start from the operating point with the reference running (not its zero-current state
+* nor the kit resistor's false one): the bias line settles in about 0.3 ms from a ramp
 .nodeset v(xref.G)=0.66 v(xref.PG)={vhigh-1.1} v(xref.S)=0.06 v(xref.X)={vhigh} v(ibos)=0.7
-* the one-shot idle and armed, as its capacitors wake it from a supply ramp: its run and
-* arm nodes are held by keepers, which leave a DC operating point free to stop anywhere
-* (one run found the run node at 0.79 V, RUN half on)
+* the one-shot idle and armed, as its capacitors wake it from a supply ramp (keeper-held
+* nodes have no defined DC state)
 .nodeset v(xdut.q)=0 v(xdut.a)={vdd}
 
-* Time steps: trtol 1 (the truncation-error bound 7 times tighter, where a node moves fast):
-* with it the 64 widths at the 50 ns step limit agree with those at 5 ns within 1.0 ns at tt
-* (the present cell; 1.1 ns at tt and 1.0 ns at ff_hot with the cell before it); without it, within 6.3 ns at tt and 7.0 ns at ff_hot (about 2 ns on
-* average), the ramp and the level then differing by about 1% between the two runs
-* (doc/notes/oneshot-step-limits.rst). The one-shot's state no longer depends on it: its
-* run and arm nodes change only as TRIG and the trip drive them. The code-to-code steps
-* are read from FLIP's widths, which no longer snap to the step grid
-* (doc/notes/oneshot-time-step.rst).
+
+* trtol 1: the 64 widths at the 100 ns step limit then agree with those at 10 ns (default
+* trtol) within 1.3 ns at ff_hot; at the default trtol within 3.6 ns
 .option trtol=1
 
 * the corner's values for the control section

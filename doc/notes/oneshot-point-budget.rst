@@ -49,3 +49,31 @@ Where it stands
   stay in saturation between pulses (as the half unit now does) would do it, but the DAC's
   and the level's 90 units at 20 nA are 3.2 uW at 1.8 V against the one-shot's 0.3 uW.
   The device count (about 200 thick-oxide MOS, two a unit) was not cut either.
+
+Since the steered DAC
+  The units now stay in saturation between pulses and LEV holds its value
+  (oneshot-start-charge.rst), so the widths follow from straight segments; the points now
+  go to edges. Schematic, nominal, CPU as ngspice's transient analysis time:
+
+  ==========================================  ==============  ======  ====================
+  cell, corner, step limit, options           points a pulse  CPU s   widths against 10 ns
+  ==========================================  ==============  ======  ====================
+  one pair a group, tt, 1 us                  111             94      W(0) 185 ns long
+  one pair a group, tt, 100 ns                183             90      (not run)
+  final cell, ff_hot, 100 ns                  186             160     3.6 ns
+  final cell, ff_hot, 100 ns, trtol 1 (bench) 323             234     1.3 ns
+  final cell, ff_hot, 10 ns                   1019            335     (reference)
+  ==========================================  ==============  ======  ====================
+
+  At 1 us the first pulse's trip was stepped over (W(0) 978 ns against 793 ns at 100 ns)
+  and the other widths moved by up to 6 ns. A slot at 1 us holds about 120 points: about
+  16 after the code edges, 12 at TRIG's corners, 35 as the pulse starts, 8 on the ramp,
+  30 through the trip and the reset, the rest while idle; edges take about 10 Newton
+  iterations a point (four pulses: 5,021 iterations for 502 points, 2.8 a point while
+  idle). A point also costs more than before: the final cell has 306 devices against
+  about 200 (one switch pair a unit everywhere: 392, twice the CPU of one pair a group).
+
+Where it stands (steered DAC)
+  The bench runs at a 100 ns step limit with trtol 1: about 320 points a pulse and about
+  230 CPU s a run, against 80 a pulse and about 92 s a run before. The budget needs edges
+  that cost fewer points (fewer breakpoints a slot: the codes and TRIG) or fewer devices.

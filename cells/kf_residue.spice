@@ -7,7 +7,7 @@ XDVH VHIGH VHC VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=50 as=0.58 pd=3
 * reservoir, MIM 80 x 80 um (13 pF): a decision takes a few pC from it
 XCVH VHC VSS sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* ---- window logic (VDD): EV high for one delay stage (about 10 ns) after STROBE falls
+* ---- window logic (VDD): EV high for one delay stage after STROBE falls (11 ns tt, 19 ss_cold)
 XB0 STROBE VSS VSS VDD VDD SA sky130_fd_sc_hd__buf_1
 * delay stage: a weak thick inverter into 150 fF (an RC stage stalled at FLIP's fast edge)
 XDP SD SA VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
@@ -100,6 +100,13 @@ XCQ1 RES VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 XCQ2 QB VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * ---- estimated wire loads
+* the hd cells' outputs into the analog gates: their drain junctions and wiring
+CWSA SA VSS 3f
+CWSTD STD VSS 3f
+CWEV EV VSS 5f
+CWEVB EVB VSS 5f
+CWFON FON VSS 3f
+CWFONB FONB VSS 5f
 CWO1 O1 VSS 5f
 CWO2 O2 VSS 5f
 CWB1 B1 VSS 5f

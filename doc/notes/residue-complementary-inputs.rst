@@ -43,15 +43,21 @@ Fix
     let the loser's PMOS push about 1 mA into its side while VHC sagged by 0.4 V, and 18 ns
     after the strobe the latch turned over (resoff sample 3 read -6.3 mV).
 
-  Schematic figures (30 samples a corner, resoff, 3 sigma about the mean, mV; common modes
-  -0.7 / 0 / 1.2 / 2.5 / 3.0 V): tt 3.36 / 3.35 / 1.63 / 1.95 / 1.91; ss_cold 3.35 / 3.19 /
-  1.85 / 1.92 / 1.98; ff_hot 3.44 / 3.41 / 4.09 / 1.97 / 1.95; means within 0.2 mV. resrange
-  (nominal, +-5 mV at 12 common modes from -0.7 to 3.0 V, three decisions each): no wrong
-  decision at any corner; outputs VDD/2 apart at most 7.9 ns (tt), 12.6 ns (ss_cold) and
-  5.3 ns (ff_hot) after the strobe. resopen (flip path, both directions): the decision ends
-  10.3 ns before the switches open at ff_hot (10.8 tt, 14.9 ss_cold). The same decisions at
-  the benches' step limits and at ten times smaller ones: resopen at ff_hot (1 ns and
-  0.1 ns: RES 1 and 0, margin 10.26 and 9.87 ns), resoff at ss_cold (50 and 5 ns: the same
-  offsets at all five common modes), resrange at ss_cold (20 and 2 ns: no wrong decision).
-  Largest gate voltage of the comparator's devices in resopen at ff_hot: 5.39 V (XBP2, gate
-  B2 at VHC against CS held at VSS outside FON).
+  Schematic figures, from a run of the resoff, resrange and resopen rows alone (``signoff
+  run`` on a configuration holding only them, ``--only spec``): resoff, 30 samples a corner,
+  3 sigma about the mean in mV at -0.7 / 0 / 1.2 / 2.5 / 3.0 V in: tt 3.36 / 3.37 / 1.61 /
+  1.95 / 1.91; ss_cold 3.35 / 3.19 / 1.85 / 1.92 / 1.98; ff_hot 3.44 / 3.42 / 4.04 / 1.97 /
+  1.96; means within 0.2 mV, mean +- 3 sigma within -4.24 and +3.85 mV; 190-199 time points
+  a transient, about 9 CPU s a run. resrange (nominal, +-5 mV at 12 common modes from -0.7
+  to 3.0 V, three decisions each): no wrong decision at any corner; the outputs are VDD/2
+  apart at most 7.9 ns (tt), 12.6 ns (ss_cold) and 5.4 ns (ff_hot) after the strobe.
+  resopen (the flip path, a flip each way, ff_hot): decisions 5.0 and 5.1 ns after the
+  strobe, switches opening after 16.1 and 15.2 ns, margin 10.0 ns (tt 10.8, ss_cold 14.9).
+  The same decisions at the benches' step limits and at ten times smaller ones: resopen at
+  ff_hot, 1 ns and 0.1 ns (RES 1 and 0 both times, margin 10.04 and 9.81 ns); resoff at
+  ss_cold, 50 ns and 5 ns (the same offsets at all five common modes); resrange at ss_cold,
+  20 ns and 2 ns (no wrong decision). Largest gate voltage of the comparator's devices in a
+  copy of resopen with the ratings lines at ff_hot: 5.39 V (XBP2: gate B2 at VHC while CS is
+  held at VSS). The cal bench with this cell (``signoff sim signoff/kimflip.toml cal``, the
+  nominal run and 10 samples a corner): frozen codes 47-48 / 40-42 / 54 and flip ratios
+  0.8557-0.8582 / 0.8316-0.8574 / 0.8260-0.8519 at tt / ss_cold / ff_hot (row at least 0.75).

@@ -39,9 +39,8 @@ Fix
     flip with the decision's 2-5 pC.
   - The SR latch reads O1/O2 only while EV is high (doc/notes/residue-window-end-flip.rst),
     and its nodes carry 20 fF (doc/notes/residue-sr-latch-step.rst).
-  - The main tail went from 20/1 to 6/1: with 20/1, at ss_cold and 3.0 V in, B1/B2 near VSS
-    let the loser's PMOS push about 1 mA into its side while VHC sagged by 0.4 V, and 18 ns
-    after the strobe the latch turned over (resoff sample 3 read -6.3 mV).
+  - The main tail is 6/1: with 20/1 the latch turned over late in the window at ss_cold
+    (doc/notes/residue-late-turnover.rst).
 
   Schematic figures, from a run of the resoff, resrange and resopen rows alone (``signoff
   run`` on a configuration holding only them, ``--only spec``): resoff, 30 samples a corner,
@@ -58,6 +57,7 @@ Fix
   ss_cold, 50 ns and 5 ns (the same offsets at all five common modes); resrange at ss_cold,
   20 ns and 2 ns (no wrong decision). Largest gate voltage of the comparator's devices in a
   copy of resopen with the ratings lines at ff_hot: 5.39 V (XBP2: gate B2 at VHC while CS is
-  held at VSS). The cal bench with this cell (``signoff sim signoff/kimflip.toml cal``, the
+  held at VSS). The cal bench with this cell, before the window logic's 3-5 fF wire estimates
+  (``signoff sim signoff/kimflip.toml cal``, the
   nominal run and 10 samples a corner): frozen codes 47-48 / 40-42 / 54 and flip ratios
   0.8557-0.8582 / 0.8316-0.8574 / 0.8260-0.8519 at tt / ss_cold / ff_hot (row at least 0.75).

@@ -57,7 +57,8 @@ Fix
   ss_cold, 50 ns and 5 ns (the same offsets at all five common modes); resrange at ss_cold,
   20 ns and 2 ns (no wrong decision). Largest gate voltage of the comparator's devices in a
   copy of resopen with the ratings lines at ff_hot: 5.39 V (XBP2: gate B2 at VHC while CS is
-  held at VSS). The cal bench with this cell, before the window logic's 3-5 fF wire estimates
-  (``signoff sim signoff/kimflip.toml cal``, the
-  nominal run and 10 samples a corner): frozen codes 47-48 / 40-42 / 54 and flip ratios
-  0.8557-0.8582 / 0.8316-0.8574 / 0.8260-0.8519 at tt / ss_cold / ff_hot (row at least 0.75).
+  held at VSS). The cal bench with this cell before the window logic's 3-5 fF wire
+  estimates (``signoff sim signoff/kimflip.toml cal``, the nominal run and 10 samples a
+  corner): frozen codes 47-48 / 40-42 / 54 and flip ratios 0.8557-0.8582 / 0.8316-0.8574 /
+  0.8260-0.8519 at tt / ss_cold / ff_hot (row at least 0.75; nominal tt 48, 0.851, as
+  before the redesign).

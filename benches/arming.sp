@@ -23,7 +23,7 @@ XPB1 IBOS IBOS PB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4
 XPB2 PB IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 * ---- the glue (FLIP_G unloaded: no flip path)
 .include top/kf_glue.spice
-XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL FWD TRIG FLIP_G VDD 0 kf_glue
+XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL CALD FWD TRIG FLIP_G STRB VDD 0 kf_glue
 XTL TRIG VDD 0 0 VDD VDD TLD sky130_fd_sc_hd__nand2_1
 XCT CLK RST_N READY POR_N ZC_P ZC_N FLIP RES D0 D1 D2 D3 D4 D5 CALD ARMED KILL VDD 0 kf_ctrl
 * estimated wire loads, as in the top level

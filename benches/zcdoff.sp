@@ -8,7 +8,7 @@ XPB1 IBOS IBOS PB VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4
 XPB2 PB IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XZC VHAR_P VHAR_N ZC_P ZC_N FLIP IBZ VDD 0 kf_zcd
 .include top/kf_glue.spice
-XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL FWD TRIG FLIP_G VDD 0 kf_glue
+XGL ZC_P ZC_N ARMED FLIP_EN FLIP KILL 0 FWD TRIG FLIP_G STRB VDD 0 kf_glue
 CW1 FWD 0 10f
 CW2 TRIG 0 10f
 CW6 ZC_P 0 10f

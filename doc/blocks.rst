@@ -7,6 +7,13 @@ the glue cells (sky130_fd_sc_hd) and the synthesised ``kf_ctrl``. Supplies: VREC
 Logic levels named "(VDD)" swing 0/VDD; analog devices are g5v0d10v5 only, with kit MIM
 capacitors, poly resistors and diodes.
 
+The macro's pins (``top/kimflip.spice``): the piezo terminals VHAR_P, VHAR_N (VBF = VHAR_P -
+VHAR_N); LX, the inductor's far end (the inductor runs from VHAR_P to LX off the core);
+VRECT, the rectifier output; the supplies VHIGH, VDD, VSS; the inputs CLK (4 kHz), RST_N,
+FLIP_EN (VDD); the outputs DELAY[5:0] and CAL_DONE. It only wires the leaf blocks, the glue
+(``top/kf_glue.spice``, four sky130_fd_sc_hd cells) and kf_ctrl, co-simulated in the
+whole-macro benches (``benches/cosim/kf_ctrl_cosim.spice``).
+
 Port order of each subcircuit
 -----------------------------
 
@@ -44,6 +51,8 @@ Signals
 - FLIP (VDD, from kf_oneshot): the flip pulse. FLIP_G = FLIP and not KILL drives
   kf_flipsw; FLIP itself is the residue comparator's STROBE, and holds both zero-crossing
   comparators in their reverse state (ZC high) until 15-21 us after it falls.
+- STRB (VDD, from the glue into kf_residue's STROBE): FLIP while CAL_DONE is low, so the
+  residue comparator decides, and spends its decision's power, only while the search runs.
 - STROBE (VDD, into kf_residue): the comparator decides at its falling edge and holds RES
   until the next falling edge.
 - RES (VDD, from kf_residue): 1 when V(LX) > V(VHAR_N) at the strobe, the sign of the

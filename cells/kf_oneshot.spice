@@ -266,10 +266,10 @@ xph2  PH1 IBOS PH2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=
 xph3  PH2 IBOS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 xsh   RAMP CAL_DONE SH VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 
-* ---- ramp capacitor: W = R*C*14/(13 + n), n = 63 - DELAY; MIM 24.2 x 24.2 um with the
-* array's drains and wire about 1.4 pF: W(0) at ss_cold and W(63) at ff_hot keep about the
+* ---- ramp capacitor: W = R*C*14/(13 + n), n = 63 - DELAY; MIM 23.5 x 23.5 um with the
+* array's drains and wire about 1.3 pF: W(0) at ss_cold and W(63) at ff_hot keep about the
 * same margin to their rows
-xc    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=24.2 l=24.2
+xc    RAMP VSS sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 * reset: holds RAMP at VSS between pulses; W/L = 1/0.5 empties it in < 0.1 us
 xmr   RAMP RUNB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 

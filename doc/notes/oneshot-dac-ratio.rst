@@ -19,3 +19,15 @@ Fix
   ss_cold and W(63) = 3.18 us at ff_hot, 5-6% from the rows, while three mismatch samples
   at tt moved W(63) by 3% (1 sigma): too close for 30 samples. R*C is set so that W(0) at
   ss_cold and W(63) at ff_hot keep about the same margin.
+
+Since the steered DAC
+  W(0) no longer rests on the units' start charge (oneshot-start-charge.rst), and the
+  ramp carries the array's drains and 40 fF of wire. oneshot bench, schematic, 100 ns step
+  limit, trtol 1: with the ramp MIM at 24.2 x 24.2 um, ss_cold gave W(0) 1.110 us nominal
+  and up to 1.156 us in three mismatch samples (4% from the row) while ff_hot gave W(63)
+  3.397-3.469 us over ten samples (13%). The spread over samples is wider at ss_cold
+  (about 4% a sample against 1% at ff_hot). With the MIM at 23.5 x 23.5 um: ss_cold
+  W(0) 1.018 us nominal, 0.970-1.101 us over six samples (8% from the row); ff_hot W(63)
+  3.276 us nominal, 3.230-3.298 us over six samples (8%). Thirty samples a corner were not
+  run (about an hour a corner at two cores): at ss_cold the widest of thirty may come
+  within about 3% of the row.

@@ -34,3 +34,11 @@ Open
   In the whole circuit the gate line settles about 0.3 ms after the reference starts, and
   READY does not wait for it: a flip in that time has a wrong width. READY's delay (or a
   faster gate line) is a change to kf_ref or kf_ctrl, not made here.
+
+Since the steered DAC
+  The units no longer change state as a pulse starts (oneshot-start-charge.rst). A
+  five-pulse copy of the oneshot deck at tt (schematic, nominal, codes 0-4, 50 ns step
+  limit, trtol 1): IBOS 664.52 mV before each pulse, 664.04-664.06 mV at its lowest in
+  the pulse (0.48 mV, from the switch lines' edges), back before the next. LEV drops by
+  about 11.6 mV as the comparator's tail turns on and stands 0.9 mV higher before the
+  later pulses than before the first (the 2 pF MIM on LEV recovering through R).

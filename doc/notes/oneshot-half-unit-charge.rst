@@ -48,3 +48,16 @@ Where it stands
   up to -0.41. The error follows the units' start charge, which grows as the pulses
   shorten; a DAC free of that charge (doc/notes/oneshot-point-budget.rst) would leave the
   half unit at its DC share.
+
+Since the steered DAC
+  The units carry no start charge now (oneshot-start-charge.rst): a frozen code step is
+  one unit's DC share, and the three devices in series would be worth about 0.66 of a
+  code. The half unit is four unit devices in series again (0.489 of a unit in DC). The
+  oneshot bench with ``--at frozen=0,1`` (schematic, nominal, 100 ns step limit, trtol 1;
+  frozen = 1 at ss_cold and ff_hot from the nominal run of the sample runs, the same
+  deck), the searching width at code D placed between the frozen widths at D - 1 and D
+  by 1/W: over codes 36-56 the half unit is worth 0.492-0.506 of a code at tt (mean
+  0.496), 0.495-0.507 at ss_cold (0.501) and 0.457-0.477 at ff_hot (0.471); over codes
+  1-63 0.472-0.528 at tt, 0.455-0.571 at ss_cold and 0.452-0.822 at ff_hot, the largest
+  at code 32, whose frozen step is the smallest (bit 5's group net,
+  oneshot-start-charge.rst). Mismatch samples were not run for it.

@@ -44,16 +44,17 @@ Fix
     count, which only adds a constant to every width. Bit 5 and I0 keep one pair a group
     (m = 32, m = 13): I0 is on at every code, and bit 5's net, which crosses the array
     with 40 fF, changes only at the major carry (D 31 to 32), where the unit step is 2.2%
-    of the width and the net's share about 0.6%. ff_hot, nominal, 10 ns step limit: that
-    step is 12.7 ns against 21.5 and 23.1 ns beside it, step_min 7.9 ns at codes 2-3;
-    with bit 4 also one pair a group the same dip fell at D 15 to 16 (6.1 ns against 11.5).
+    of the width and the net's share about 0.6%. ff_hot, nominal, 10 ns step limit (ramp
+    MIM 24.2 um): that step is 12.7 ns against 21.5 and 23.1 ns beside it, step_min 7.9 ns
+    at codes 2-3; with bit 4 also one pair a group the same dip fell at D 15 to 16 (6.1 ns
+    against 11.5).
     One pair a unit everywhere doubles the transistors: 15.4 against 7.4 CPU s for the
     same four pulses.
   - The level's 14 units are always on into R, so LEV holds its value between pulses; a
     2 pF MIM on LEV keeps the comparator's turn-on kick to about 10 mV, back within 1 mV
-    before the next pulse.
-  - The ramp capacitor is 24.2 x 24.2 um (28.7 before): W(0) had rested on the start
-    charge; ff_hot nominal now gives W(0) 0.637 us, W(63) 3.446 us.
+    before the next pulse (oneshot-comparator-idle.rst).
+  - The ramp capacitor is 23.5 x 23.5 um (28.7 before): W(0) had rested on the start
+    charge (oneshot-dac-ratio.rst).
 
   Cost: 90 units at about 20 nA run all the time: the oneshot bench's p_avg_uw at tt is
   3.49 uW (0.17 uW before), inside the 6 uW for the whole macro after the code freezes

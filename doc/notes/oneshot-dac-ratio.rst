@@ -30,4 +30,6 @@ Since the steered DAC
   W(0) 1.018 us nominal, 0.970-1.101 us over six samples (8% from the row); ff_hot W(63)
   3.276 us nominal, 3.230-3.298 us over six samples (8%). Thirty samples a corner were not
   run (about an hour a corner at two cores): at ss_cold the widest of thirty may come
-  within about 3% of the row.
+  within about 3% of the row. tt: W(0) 0.743 us nominal, 0.743-0.755 us over three
+  samples; W(63) 4.148 us, 4.109-4.170 us. step_min over the same runs: 9.25-9.81 ns at
+  tt, 11.59-13.79 ns at ss_cold, 7.43-7.64 ns at ff_hot.

@@ -56,9 +56,9 @@ REN ENS FLIP_EN 100
 * the reference's running state (not its zero-current one nor the kit resistor's false one);
 * the one-shot idle and armed, as its power-up from zero leaves it
 .nodeset v(xk.xos.q)=0 v(xk.xos.a)={vdd}
-* the one-shot's compare level LEV at VSS between pulses (its kit xhigh_po resistor otherwise
-* gave a false operating point of -1895 V at ff_hot, code 5: a 106 ns pulse)
-.nodeset v(xk.xos.lev)=0
+* the one-shot's compare level LEV near its idle level, 0.8-1.3 V over the corners (its kit
+* xhigh_po resistor otherwise gave a false operating point of -1895 V at ff_hot)
+.nodeset v(xk.xos.lev)=0.9
 .nodeset v(xk.xrf.G)=0.66 v(xk.xrf.PG)={vhigh-1.1} v(xk.xrf.S)=0.06 v(xk.xrf.X)={vhigh}
 .nodeset v(xk.ibos)=0.7
 * the state the half period left (dir = 1: state A; -1: state B), as in benches/flipev.sp:

@@ -69,9 +69,9 @@ CW5 RES 0 10f
 * the one-shot idle and armed; the reference's running state (not its zero-current one nor
 * the kit resistor's false one)
 .nodeset v(xos.q)=0 v(xos.a)={vdd}
-* the one-shot's compare level LEV at VSS between pulses (its kit xhigh_po resistor otherwise
-* gave a false operating point of -1895 V at ff_hot, code 5: a 106 ns pulse)
-.nodeset v(xos.lev)=0
+* the one-shot's compare level LEV near its idle level, 0.8-1.3 V over the corners (its kit
+* xhigh_po resistor otherwise gave a false operating point of -1895 V at ff_hot)
+.nodeset v(xos.lev)=0.9
 .nodeset v(xrf.G)=0.66 v(xrf.PG)={vhigh-1.1} v(xrf.S)=0.06 v(xrf.X)={vhigh} v(ibos)=0.7
 
 * Gear: under the trapezoidal rule the step ran over the residue comparator's decision and

@@ -1,8 +1,10 @@
 * sweepoff
 
 .param tmx = 200n
-.param roff_p = 6.3m
-.param roff_n = 15.1m
+* the residue comparator's offset, forced: its largest 3 sigma over -0.7 to 3.0 V in at any
+* corner (4.24 mV at 1.2 V, ff_hot, resoff with 30 samples)
+.param roff_p = 4.3m
+.param roff_n = 4.3m
 .csparam tmx = {tmx}
 .csparam roff_p = {roff_p}
 .csparam roff_n = {roff_n}

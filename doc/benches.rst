@@ -106,9 +106,9 @@ pts_max, pts_mean, pts_total                time points of a flip
 n_flips_run                                 flips simulated in the run
 ==================================== ====== ===========================================================
 
-Deck parameters: roff_p, roff_n (the residue comparator's 3-sigma offsets at 2.5 V and at
-0 V in: 6.3 and 15.1 mV, the largest of the three corners, ff_hot, from the resoff bench),
-tmx.
+Deck parameters: roff_p, roff_n (the residue comparator's offset forced on the flips from +3
+V and from -3 V: both 4.3 mV, its largest 3 sigma over -0.7 to 3.0 V in at any corner, 4.24
+mV at 1.2 V in at ff_hot, from the resoff bench with 30 samples), tmx.
 
 cal (CI; row flip_ratio)
 ------------------------

@@ -1,6 +1,7 @@
 # kimflip build. `make` builds everything the benches simulate, from source.
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 export TMPDIR := /tmp
 
 CONFIG := signoff/kimflip.toml
@@ -98,6 +99,17 @@ supply-order: all
 # corners carry res and cap high and low at 0 and 70 C)
 rc-extremes: all
 	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done
+# the corner crossings: each block's shortest bench at the crossings of the specification's
+# ranges (benches/crossings.toml lists them)
+CROSSINGS := ff_hot_lo ss_cold_rclo ff_hot_rchi tt_vdd_hi_vh_lo tt_vdd_lo_vh_hi
+.PHONY: crossings layout-devices
+crossings: all
+	for b in ref zcd arming flip resoff oneshot; do for c in $(CROSSINGS); do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --samples 0 || exit 1; done; done
+# the one-shot's device kinds drawn alone and checked (DRC, LVS)
+layout-devices:
+	$(PYTHON_EXE) layout/kf_oneshot.py devices
+	signoff run layout/devices.toml --only drc,lvs
 
 pending:
 	@echo "== signoff/pending: what is not met or not built yet"

@@ -343,3 +343,105 @@ between the parts, by hand, with no simulation.
        oneshot_points, sweep_points, cal_points, arming_points). The one-shot, sweep and
        cal benches are over their budgets (listed in signoff/pending with their figures).
      - CI's wall time and each bench's CPU in the README.
+   * - G1
+     - The residue comparator's PMOS pair drove its NMOS latch directly and was saturated
+       at the trip only above about +0.2 V in: 9-16 mV of offset (3 sigma) at 0 V, 5.6-6.6
+       mV at 2.5 V, no decision at all below about -0.3 V; the search with the offset at
+       -3 sigma lost 0.015-0.016.
+     - rows 3 and 4 across mismatch
+     - ``kf_residue`` with complementary inputs: PMOS source followers (200/4) lift both
+       inputs onto a PMOS pair (150/4, 600 um2 a device) for the low common mode, and an
+       NMOS pair (120/2.5, 300 um2) with cascodes drives the same outputs for the high
+       one; one tail limited to 6/1 so that the latch trips near Vtn; 20 fF on the output
+       latch's nodes; strobed only while CAL_DONE is low (the glue's STRB), so its power is
+       spent only during the search (doc/notes/residue-complementary-inputs.rst and the
+       notes it names).
+     - CI: ``resoff`` rows residue_offset_cmneg (-0.7 V), _cm0, _cm12, _cm25, _cm30 with 30
+       samples a corner (3 sigma at most 4.24 mV); ``resrange`` row residue_range (the
+       decision's sign at +-5 mV over 12 common modes from -0.7 to 3.0 V, every corner);
+       ``sweepoff`` rows search_loss_offp and _offn with the offset forced to 4.3 mV;
+       ``cal`` row flip_ratio. The same decisions at a ten times smaller step limit
+       (resopen, resoff, resrange; doc/runs.rst).
+   * - H1
+     - The decision is taken while the switches conduct, so its common mode follows
+       VHAR_N: about 0 V from state B and about 2.5 V from state A; a level shift in the
+       high path leaves a PMOS pair under threshold at VHIGH 4.5 V.
+     - rows 3 and 4 at ss, VHIGH 4.5 V
+     - The range measured first: the sweep prints the common mode at every strobe
+       (-0.026 to 2.507 V over the 64 codes in both directions at the three corners);
+       the comparator decides from -0.7 to 3.0 V (more than 0.2 V beyond each end), the
+       level shift only on the low path, the NMOS pair for the high one.
+     - CI: ``sweep`` (cm_min_v, cm_max_v); ``resopen`` row residue_open_margin at ff_hot
+       (the decision ends 10.0 ns before the switches open).
+   * - G2
+     - The DAC's group nets sat at VDD between pulses and dumped a charge fixed per group
+       into RAMP as a pulse started: with 20 fF of routing a net the major-carry step went
+       to -16.5 ns (tt), with 40 fF to -62.6 ns.
+     - row 5 once drawn
+     - ``kf_oneshot``: every unit runs all the time and its drain is steered onto RAMP or
+       to VSS (the ramp's starting level) by an equal pair of 1/0.5 switches, one pair a
+       unit in bits 0-4, one pair a group for bit 5 and I0; no unit and no array net
+       swings as a pulse starts; 40 fF of estimated wire on every array net
+       (doc/notes/oneshot-start-charge.rst). Cost: 3.5 uW of supply power at tt (the
+       units run between pulses).
+     - CI: ``oneshot`` rows pulse_min, pulse_max, pulse_monotonic with 30 samples a corner,
+       schematic with wire estimates; extracted once drawn (not yet).
+   * - H2
+     - One source-side switch a group charges the group's sources through a fixed
+       resistance: a time constant growing as 2^i, a missed charge as 4^i.
+     - row 5
+     - Drain-side steering (G2); a source-side trial gave W(0) = 4.1 us and step_min -973 ns
+       at tt (doc/notes/oneshot-start-charge.rst); one switch pair a group left 3-5 ns odd
+       steps at ff_hot, hence a pair a unit in bits 0-4.
+     - As G2.
+   * - H3
+     - Without the start charge, W(0) at ss would reach about 1.23 us (over 1.2 us).
+     - row 5, pulse_min at ss
+     - Ramp MIM 23.5 um for equal margins of W(0) at ss_cold and W(63) at ff_hot
+       (doc/notes/oneshot-dac-ratio.rst): W(0) 0.97-1.10 us at ss_cold, W(63) 3.23-3.30 us
+       at ff_hot (6-10 samples).
+     - CI: ``oneshot`` rows pulse_min and pulse_max, 30 samples a corner.
+   * - H4
+     - The half unit was sized against the start charge's code step of about 1.25 units.
+     - row 4 with the offset
+     - Half unit of four unit devices in series: 0.46-0.51 of a measured code step over
+       codes 36-56 (``oneshot --at frozen=0,1``, nominal, three corners).
+     - CI: ``sweepoff`` rows search_loss_offp and _offn; ``sweep`` row search_loss.
+   * - G3, H5
+     - CI took 38 minutes and 17,300 CPU s; the oneshot bench was half of it, the sweep
+       ran 30 minutes a run.
+     - CI time
+     - The sweep reads the circuit once a run (its ``reset`` had also dropped the save
+       list: doc/notes/bench-reset-drops-saves.rst), the offset searches in a bench of
+       their own (``sweepoff``, doc/notes/sweep-split.rst). The one-shot bench's points a
+       pulse (about 325 against 80) and CI's CPU are not met: listed.
+     - CI's wall time and each bench's CPU in the README.
+   * - G4
+     - Bench rules: zcd.sp biased from ideal sources; oneshot.sp's CAL_DONE ideal and
+       FLIP's load a capacitor; the hd cells inside the analog blocks without junctions;
+       the BT well junction an ideal capacitor.
+     - benches' rules
+     - zcd and zcdoff take their bias from kf_ref; oneshot.sp drives CAL_DONE through 1
+       kohm and loads FLIP with the residue comparator's strobe inputs and 20 fF; 3-5 fF of
+       junction and wire on every hd output inside kf_flipsw, kf_ref, kf_oneshot,
+       kf_residue and the glue; BT's n-well junction is the kit's ps2nw junction (its
+       parameters without the series resistor: the combined model library has no such
+       diode, and the kit's resistor gives quantised currents here,
+       doc/notes/flipsw-dnw-diode-noise.rst). The flip bench read the same ratios within
+       0.0004 with it.
+     - The benches as rerun in CI.
+   * - G5
+     - The 5.44 V gate reading at ff_hot was kf_ref's READY level shifter, its gate on a
+       node pulled to VHIGH.
+     - rating margin
+     - A cascode on VT before the level shifter, as in the POR branch
+       (doc/notes/ref-ready-gate-rating.rst): kf_ref's largest gate voltage 4.94 V at
+       ff_hot.
+     - CI: ``harvest`` row rating_gate at ff_hot.
+   * - G6
+     - kf_zcd's own offset was not measured; the arming bench forced the plan's 10 mV.
+     - zero-crossing offset
+     - Measured: sigma 2.02 mV (ZC_P) and 3.18 mV (ZC_N), 3 sigma at most 9.7 mV, under
+       the 10 mV that the arming bench forces (doc/notes/zcdoff-statistic.rst).
+     - CI: ``zcdoff`` rows zcd_offset_p and zcd_offset_n (sigma at most 3.333 mV, 30
+       samples a corner); ``arming`` at +-10 mV.

@@ -45,17 +45,20 @@ that everything that failed is listed in `signoff/pending`, which CI prints.
 |---|---|---|
 | kf_bridge | cells/kf_bridge.spice | gate-cross-coupled full bridge, output switch S_OUT with its VRECT driver |
 | kf_zcd | cells/kf_zcd.spice | PMOS-input zero-crossing comparators, +2 / -15 mV hysteresis, qualified by the other terminal |
-| kf_oneshot | cells/kf_oneshot.spice | relaxation one-shot, 6-bit current DAC, W = k*R*C with a temperature-flat R, half a unit more during the search |
+| kf_oneshot | cells/kf_oneshot.spice | relaxation one-shot, 6-bit current DAC steered at the drain, W = k*R*C with a temperature-flat R, half a unit more during the search |
 | kf_flipsw | cells/kf_flipsw.spice | bootstrapped back-to-back flip switches, clamps, LX snubber |
-| kf_residue | cells/kf_residue.spice | StrongARM residue comparator strobed at the flip's end |
+| kf_residue | cells/kf_residue.spice | StrongARM residue comparator strobed at the flip's end, complementary inputs for -0.7 to 3.0 V |
 | kf_ref | cells/kf_ref.spice | beta-multiplier nanoamp reference with start-up, READY and kf_ctrl's VDD power-on reset POR_N |
 | kf_rxhigh | cells/kf_rxhigh.spice | the kit's xhigh_po resistor with its temperature coefficient restored |
 | kf_ctrl | rtl/kf_ctrl.sv | SAR calibration, arming, KILL guard (synthesised to sky130_fd_sc_hd) |
-| kimflip | top/kimflip.spice | the macro: blocks, three glue cells and kf_ctrl |
+| kf_glue | top/kf_glue.spice | the glue: FWD, TRIG, FLIP_G and the residue comparator's strobe STRB (four hd cells) |
+| kimflip | top/kimflip.spice | the macro: blocks, the glue and kf_ctrl |
 
-Pins and signals: `doc/blocks.rst`. Design review and the runs that cover it:
-`doc/design_review.rst`. Design failures met on the way: `doc/notes/`. Recorded runs
-outside CI: `doc/runs.rst`.
+Pins, signals and how each block works: `doc/blocks.rst`. Each bench's set-up and figures:
+`doc/benches.rst`. Design review and the runs that cover it: `doc/design_review.rst`.
+Design failures met on the way: `doc/notes/`. Recorded runs outside CI, with the corner
+crossings (`make crossings`): `doc/runs.rst`. The one-shot's layout so far:
+`layout/kf_oneshot.py` (its device kinds, each checked alone: `make layout-devices`).
 
 ## Results
 

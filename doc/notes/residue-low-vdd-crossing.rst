@@ -16,7 +16,6 @@ Cause
 
 Fix
   The complementary comparator (doc/notes/residue-complementary-inputs.rst). The same
-  crossing then read RES 1 at 1.95, 2.05 and 2.15 us (0.33 mA at the opening), 0 at 2.25 and
-  2.35 us, and the
-  resoff bench at every crossing found the nominal offset within 0.1 mV (its search's
-  resolution).
+  crossing then read RES 1 at 1.95, 2.05 and 2.15 us (0.33 mA at the opening), 0 at 2.25
+  and 2.35 us, and the resoff bench at every crossing found the nominal offset within
+  0.1 mV (its search's resolution).

@@ -7,6 +7,55 @@ runs made while designing, with the command that made each figure. Every figure 
 from the schematic (transistors with junction areas and estimated wire loads; no layout is
 drawn yet). "Not run" says what has not been run yet.
 
+Block runs of this landing (before its CI run)
+----------------------------------------------
+
+The residue comparator with complementary inputs, the one-shot with its DAC steered at the
+drain, the benches that read the circuit once, and the glue's strobe gate. The sections
+after this one keep the runs of the cells before it where they say so. Every figure is from
+the schematic; CPU on this machine, which ran the same old one-shot bench in 231 s against
+about 92 s a run in the earlier CI.
+
+- Residue comparator (``signoff run`` of a scratch configuration with its benches alone,
+  ``--only spec -j 2``): 3 sigma about the mean at -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30
+  samples a corner: tt 3.49 / 3.52 / 1.69 / 2.09 / 2.04 mV, ss_cold 3.53 / 3.34 / 1.97 /
+  2.05 / 2.12, ff_hot 3.57 / 3.57 / 4.24 / 2.10 / 2.09 (the largest of the two signs);
+  about 9 CPU s and 190-199 time points a run. resrange: no wrong decision at +-5 mV over 12
+  common modes from -0.7 to 3.0 V at any corner; outputs VDD/2 apart within 7.9 / 12.6 /
+  5.4 ns of the strobe. resopen (ff_hot): the decision ends 10.0 ns before the switches
+  open (10.8 at tt, 14.9 at ss_cold, outside CI). The same decisions at a ten times smaller
+  step limit: resopen ff_hot (1 / 0.1 ns: margins 10.04 / 9.81 ns), resoff ss_cold (50 / 5
+  ns: identical offsets), resrange ss_cold (20 / 2 ns).
+- Common mode at the strobe (sweep, 64 codes both ways): tt -0.008 to 2.507 V, ss_cold
+  -0.026 to 2.504 V, ff_hot 0.003 to 2.499 V (1.51 V at ss_cold, code 32, during a search).
+- One-shot (``signoff sim signoff/kimflip.toml oneshot``, 100 ns step limit, trtol 1):
+  w0 0.743-0.755 / 0.970-1.101 / 0.595-0.610 us, w63 4.109-4.170 / 5.155-5.699 /
+  3.230-3.298 us, step_min 9.25-9.81 / 11.59-13.79 / 7.43-7.64 ns at tt / ss_cold / ff_hot
+  (3, 6 and 10 samples with the nominal run; ramp MIM 23.5 um only in the tt runs and the
+  later ones); about 325 time points a pulse; 64 widths within 1.27 ns of a run at a ten
+  times smaller step limit (ff_hot); half unit 0.49-0.51 / 0.50-0.51 / 0.46-0.48 of a code
+  over codes 36-56; p_avg 3.49 uW at tt (0.17 before: the units run between pulses). At tt,
+  nominal, quiet machine: 172 s and 326 points a pulse at the 100 ns limit, 164 s and 267
+  at 400 ns, 170 s and 259 at 1 us (widths within 2 ns): the step limit is not what costs.
+- Offset searches (``sweepoff``, offset forced to 4.3 mV, this landing's cells): codes 51,
+  42, 56 at tt, ss_cold, ff_hot with no loss at -4.3 mV; at +4.3 mV code 57 against the best
+  56 at ff_hot, a loss of 0.0168 (listed); about 5.7 minutes for the three corners.
+- Temperature swap (``tswap``, every corner): frozen at 0 C and run at 70 C, and back:
+  0.854 / 0.829 / 0.854 and 0.861 / 0.755 / 0.864 at tt / ss_cold / ff_hot. At ss_cold the
+  width at the frozen code moved from 2210 to 2030 ns between 0 and 70 C (code 43) and from
+  2228 to 2416 ns (code 46): 8%, against 1.4% with the previous one-shot; not analysed yet.
+- Harvest (``signoff sim signoff/kimflip.toml harvest``, all three corners, 9.3 minutes on
+  three cores): 100.16 / 99.80 / 99.99 uW at tt / ss_cold / ff_hot, gain 2.526 / 2.518 /
+  2.523, supply 4.15 uW at tt (2.68 and 6.95 at ss_cold and ff_hot, for reference), codes
+  51 / 44 / 56 after six flips, flip ratio after the freeze 0.857 / 0.840 / 0.856; v_gate_max
+  5.645 V at ff_hot (kf_residue, doc/notes/residue-opening-kick.rst; listed). At ss_cold
+  the real logic froze code 44 where the sweepoff bench's best is 42 (0.857): not analysed
+  yet.
+- kf_ref with READY's cascode: harvest at ff_hot 100.03 uW, kf_ref's largest gate voltage
+  4.94 V (5.44 before; doc/notes/ref-ready-gate-rating.rst).
+- The planted fault por_cap (``tests/cases/fault_por_cap.patch`` on a copy, ``ref`` at tt):
+  POR_N's delay 97-290 us, the four por_delay rows missed.
+
 Zero-crossing comparators (``make zcd``: ``signoff sim benches/extra.toml zcd``)
 --------------------------------------------------------------------------------
 

@@ -500,8 +500,10 @@ crossing; at tt_vdd_lo_vh_hi (VDD 1.62 V, VHIGH 5.5 V) that comparator's RES rea
 1.95 and 2.05 us (11.3 and 5.8 mA at the opening, which must read 1) and 0 at 2.25 us (right):
 its decisions there did not follow its input. 19-29 CPU s a run.
 With this landing's complementary comparator (``flip`` and ``resoff`` at every crossing, run
-on this landing's cells): RES read 1, 1, 1, 0, 0 at the five widths at every crossing (1 while
-at least 0.32 mA still flowed from LX to VHAR_N at the opening, 0 from -0.28 mA down), and
+on this landing's cells): RES read 1 at 1.95 and 2.05 us (4.9-11.3 mA from LX to VHAR_N at
+the opening) at every crossing, and 1 at 2.15 us (-0.60 to +0.33 mA, under 2 mV of input,
+within the offset); the two late widths' RES was kept from tt_vdd_lo_vh_hi alone, 0 at both;
+and
 the nominal offset at -0.7, 0, 1.2, 2.5 and 3.0 V in was within 0.1 mV (the search's
 resolution) at every crossing; 25-31 and 11-13 CPU s a run
 (doc/notes/residue-low-vdd-crossing.rst).

@@ -1,14 +1,4 @@
 * resoff
-* kf_residue alone, one mismatch sample a run (`--samples N`): VHAR_N at vcm and LX at
-* vcm + vd, each from a source through 1 ohm; STROBE (FLIP) a 1 us pulse, as a flip's, from
-* a source through 100 ohm with 1 ns edges; VHIGH and VDD through 10 ohm; RES loaded by the
-* logic's input buffer. RES is read 60 ns after STROBE falls. A binary search over vd (8
-* decisions, +-25 mV, 0.2 mV at the end) finds the input at which RES changes: the offset,
-* RES = 1 once V(LX) - V(VHAR_N) exceeds it. A comparator that takes no decision ends at
-* the search's limit. Common modes over the strobe's range: -0.7, 0, 1.2, 2.5 and 3.0 V.
-* Step limit tmax, 50 ns. Gear, as the flip-path benches.
-* Printed: off_cmneg_mv (-0.7 V), off_cm0_mv, off_cm12_mv, off_cm25_mv, off_cm30_mv (mV),
-* pts_max (time points of the longest transient).
 
 VVH VHS 0 {vhigh}
 RVH VHS VHIGH 10

@@ -1,15 +1,4 @@
 * resopen
-* kf_residue's decision against the flip switches' opening, in the flip path of the flip
-* bench: kf_flipsw, kf_bridge and kf_residue with the kimflip specification's harvester
-* capacitance (10 nF) and the 47 uH, 3.4 ohm inductor off core, one flip from .ic in each
-* direction (VBF = +3 V: the strobe's common mode near 2.5 V; VBF = -3 V: near 0 V), width
-* 2.15 us (about the half ring period), FLIP and FLIP_G from one bench pulse with 10 ns
-* edges through 100 ohm each. Trapezoidal, as the flip bench; step limit tmax.
-* Times from STROBE's fall through VDD/2: t_dec, until the comparator's outputs O1 and O2
-* are VDD/2 apart; t_open, until the switches' gate-source voltage falls through 1 V.
-* Printed: t_dec_ns_p, t_open_ns_p, res_p, isw_open_ma_p (switch current at the opening, +
-* from LX to VHAR_N) and the same with _n; open_margin_ns (the smaller t_open - t_dec),
-* pts_max.
 
 .param wflip = 2.15u
 .param tfl = 0.3u

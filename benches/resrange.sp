@@ -1,13 +1,4 @@
 * resrange
-* kf_residue's decision over the input common mode at the strobe, nominal: at each of 12
-* common modes from -0.7 V to 3.0 V, three strobes in one transient with V(LX) - V(VHAR_N)
-* = +5, -5 and +5 mV must read RES = 1, 0, 1; RES starts at 0, so each decision must change
-* it and a decision not taken counts as wrong. Sources and loads as in the resoff bench
-* (STROBE 1 us pulses through 100 ohm, the inputs through 1 ohm, RES into the logic's
-* buffer); RES is read 60 ns after each STROBE fall. Step limit tmax, 20 ns; Gear, as the
-* flip-path benches.
-* Printed: n_wrong (wrong or missing decisions), t_dec_max_ns (longest time from STROBE's
-* fall through VDD/2 to the latch's outputs O1 and O2 apart by VDD/2), pts_max.
 
 VVH VHS 0 {vhigh}
 RVH VHS VHIGH 10

@@ -297,18 +297,93 @@ loop_gain                                   \|T\| at 1 Hz
 time_points                                 accepted time points of the transient
 ==================================== ====== ===========================================================
 
-oneshot (CI; rows pulse_min, pulse_max, pulse_monotonic)
---------------------------------------------------------
+oneshot (CI; rows pulse_min, pulse_max, pulse_monotonic, oneshot_points)
+------------------------------------------------------------------------
 
-kf_oneshot with kf_ref, the 64 codes in one transient, each width read from FLIP; FLIP loaded
-by its next stages. Its figures and set-up stand in the deck's own opening comment.
+kf_oneshot with kf_ref (its IBOS bias; IBZ into a PMOS diode as kf_zcd's), VHIGH and VDD
+from the corner through 10 ohm with 100 nF; the 64 codes in one transient, one code a slot
+of 9.5 us: D5..D0 a binary count from bench sources through 1 kohm with 10 ns edges, TRIG
+1 us into each slot (a repeated PWL through 1 kohm, 10 ns edges, 50 ns high). CAL_DONE from
+a source through 1 kohm, high (frozen) unless the deck parameter frozen is 0. FLIP loaded by
+the residue comparator's strobe inputs (an sky130_fd_sc_hd__buf_1 input and an and2b_1 A_N
+input) and 20 fF. The run starts from the operating point with the reference running
+(.nodeset); trtol 1, step limit tmax (100 ns). Each width is read from FLIP at VDD/2.
 
-resoff (CI; rows residue_offset_cm0, residue_offset_cmneg, residue_offset_cm25)
--------------------------------------------------------------------------------
+======================== ==== ============================================================
+figure                   unit what it is
+======================== ==== ============================================================
+w0_us, w32_us, w63_us    us   FLIP's width at codes 0, 32 and 63
+step_min_ns              ns   smallest increase of the width from one code to the next
+step_max_ns              ns   largest such increase
+bad_pulses                    pulses missing or out of their slot (any voids the widths)
+p_avg_uw                 uW   kf_oneshot's supply power at 400 pulses a second, code 63
+time_points                   accepted time points of the run
+pts_pulse                     time points a pulse (the run's over its 64 pulses)
+tmax_ns                  ns   the step limit
+======================== ==== ============================================================
 
-kf_residue alone, a binary search of the input at which RES changes, at the three common
-modes of its decisions; one mismatch sample a run. Its figures and set-up stand in the
-deck's own opening comment.
+Deck parameters: tmax (``--at tmax=100n,10n`` compares the widths at the bench's limit with
+those at one ten times smaller); frozen (``--at frozen=0,1``: the widths while searching and
+once frozen, from which the half unit's worth in codes follows).
+
+resoff (CI; rows residue_offset_cmneg, _cm0, _cm12, _cm25, _cm30)
+------------------------------------------------------------------
+
+kf_residue alone, one mismatch sample a run: VHAR_N at vcm and LX at vcm + vd, each from a
+source through 1 ohm; STROBE a 1 us pulse, as a flip's, from a source through 100 ohm with
+1 ns edges; VHIGH and VDD through 10 ohm; RES loaded by the logic's input buffer and read
+60 ns after STROBE falls. A binary search over vd (8 decisions, +-25 mV, 0.2 mV at the end)
+finds the input at which RES changes: the offset (RES = 1 once V(LX) - V(VHAR_N) exceeds
+it); a comparator that takes no decision ends at the search's limit. Step limit 50 ns, Gear.
+
+============ ==== ============================================================
+figure       unit what it is
+============ ==== ============================================================
+off_cmneg_mv mV   the offset at -0.7 V of common mode
+off_cm0_mv   mV   at 0 V
+off_cm12_mv  mV   at 1.2 V
+off_cm25_mv  mV   at 2.5 V
+off_cm30_mv  mV   at 3.0 V
+pts_max           time points of the longest transient
+============ ==== ============================================================
+
+resrange (CI; row residue_range)
+--------------------------------
+
+kf_residue's decision over the input common mode at the strobe, nominal: at each of 12
+common modes from -0.7 to 3.0 V, three strobes in one transient with V(LX) - V(VHAR_N) =
++5, -5 and +5 mV must read RES = 1, 0, 1; RES starts at 0, so each decision must change it
+and a decision not taken counts as wrong. Sources and loads as in resoff; step limit 20 ns,
+Gear.
+
+============ ==== ============================================================
+figure       unit what it is
+============ ==== ============================================================
+n_wrong           wrong or missing decisions
+t_dec_max_ns ns   longest time from STROBE's fall through VDD/2 until the latch's outputs O1 and O2 are VDD/2 apart
+pts_max           time points of the longest transient
+============ ==== ============================================================
+
+resopen (CI at ff_hot; row residue_open_margin)
+-----------------------------------------------
+
+kf_residue's decision against the flip switches' opening, in the flip path of the flip
+bench: kf_flipsw, kf_bridge and kf_residue with the harvester's 10 nF and the 47 uH, 3.4 ohm
+inductor off core, one flip from .ic in each direction (VBF = +3 V: the strobe's common
+mode near 2.5 V; -3 V: near 0 V), width 2.15 us, FLIP and FLIP_G from one bench pulse with
+10 ns edges through 100 ohm each; trapezoidal, as the flip bench; step limit tmax. Times
+from STROBE's fall through VDD/2.
+
+================= ==== ============================================================
+figure            unit what it is
+================= ==== ============================================================
+t_dec_ns_p, _n    ns   until the comparator's outputs are VDD/2 apart
+t_open_ns_p, _n   ns   until the switches' gate-source voltage falls through 1 V
+res_p, res_n           RES after the flip
+isw_open_ma_p, _n mA   switch current at the opening, + from LX to VHAR_N
+open_margin_ns    ns   the smaller t_open - t_dec
+pts_max                time points of the longest transient
+================= ==== ============================================================
 
 zcd (outside CI, ``make zcd``)
 ------------------------------

@@ -56,9 +56,9 @@ cwl  flip 0 20f
 .nodeset v(xdut.q)=0 v(xdut.a)={vdd}
 
 
-* trtol 1: the 64 widths at the 100 ns step limit then agree with those at 10 ns (default
-* trtol) within 1.3 ns at ff_hot; at the default trtol within 3.6 ns
-.option trtol=1
+* ngspice's default trtol: the 64 widths agree with those at trtol 1 within 3.3 ns and the
+* smallest step reads 7.48 against 7.69 ns (ff_hot, nominal), at 188 points a pulse against
+* 324 and 70% of the CPU; trtol 1 put CI over its time (doc/notes/oneshot-point-budget.rst)
 
 * the corner's values for the control section
 .csparam vddc = {vdd}

@@ -77,3 +77,13 @@ Where it stands (steered DAC)
   The bench runs at a 100 ns step limit with trtol 1: about 320 points a pulse and about
   230 CPU s a run, against 80 a pulse and about 92 s a run before. The budget needs edges
   that cost fewer points (fewer breakpoints a slot: the codes and TRIG) or fewer devices.
+
+Later (steered DAC, 100 ns step limit)
+  The oneshot bench at ff_hot, nominal, on a machine whose other cores were busy: trtol 1,
+  324 points a pulse, 342 s, w0 0.6083 us, w63 3.2760 us, step_min 7.69 ns; ngspice's
+  default trtol, 188 points a pulse, 241 s, w0 0.6079, w63 3.2731, step_min 7.48 ns; Gear
+  at trtol 1, 412 points, 380 s, step_min 7.66 ns. The oneshot bench is 93 runs of CI, and
+  with trtol 1 the whole of CI came to about 120 minutes on this 8-core machine, CI's limit;
+  the bench now runs at the default trtol. Its widths then move by up to 3.3 ns with the
+  tolerance, against at least 100 ns of margin on w0 and w63 and about 7.4 ns on the
+  smallest step at ff_hot. Still over the budget of 80 points a pulse (listed).

@@ -63,73 +63,63 @@ crossings (`make crossings`): `doc/runs.rst`. The one-shot's layout so far:
 ## Results
 
 Every figure below is from the schematic (transistors with junction areas and estimated wire
-loads; nothing is drawn yet), from the clean-clone CI run of commit 08bcc78 (`.ci/run` with
-an empty HOME on an 8-core machine: `make test`, that is the project's 44 tests, then
-`signoff run signoff/kimflip.toml`), unless another run is named. `doc/runs.rst` has every
-bench's figures and the runs outside CI. Rows not met, and parts not built yet, stand in
-`signoff/pending`.
+loads; nothing is drawn yet), on this machine (8 cores), unless another run is named. Rows
+not met, and parts not built yet, stand in `signoff/pending`; `doc/runs.rst` has every
+bench's figures and the runs outside CI, and `doc/design_review.rst` the review's findings
+with the runs that cover them.
 
-That run ended `SIGNOFF OPEN` in 2282 s (38 minutes): 33 of 46 rows met, the other 13 exactly
-the rows of `signoff/pending` (six of parts not built yet; three time-point budgets; the
-residue comparator's offset at its three input levels and the search with that offset at
--3 sigma). The run of commit 20b4581 (documents and the pending list changed since) gave
-the same figures and the same 13 open rows in 3272 s, with one more simulation sharing the
-machine for its first 23 minutes.
+What ran for this landing: the clean-clone CI run (`.ci/run`, empty HOME) of commit 9a4e5b4,
+stopped after 60 minutes, when it had finished the project's 44 tests, harvest, cal, the
+sweep at tt and 32 of the oneshot bench's 93 runs, and when the sweep's 40-minute time-out
+had ended its ss_cold and ff_hot runs on the fully loaded machine (the time-out is now 90
+minutes); then, on the final cells, the sweep at ss_cold and ff_hot and every other bench of
+`signoff/kimflip.toml` at every corner with its samples (`signoff sim signoff/kimflip.toml
+BENCH`), except the oneshot bench's ss_cold and ff_hot samples (their 6 and 10 samples
+while designing are given). The whole of `signoff run` did not run to its end on this
+landing.
 
 The whole macro runs with kf_ctrl co-simulated: its synthesised gate-level netlist runs in
 Icarus inside ngspice (d_cosim), behind transistor copies of its port buffers
 (`benches/cosim/`); every analog block, the glue and every kit cell inside a block are
-transistors. The whole-macro benches integrate with Gear at ngspice's usual trtol
-(doc/notes/whole-macro-integration.rst). kf_ctrl's own supply power, which the co-simulation
-does not draw, is counted from the kit's Liberty (6.9 nW at typical,
-doc/notes/ctrl-supply-count.rst).
+transistors. kf_ctrl's own supply power is counted from the kit's Liberty
+(doc/notes/ctrl-supply-count.rst).
 
-| row (kimflip specification, section 5; project rows marked) | limit | tt | ss_cold | ff_hot | worst margin |
+| row (kimflip specification, section 5; project rows marked) | limit | tt | ss_cold | ff_hot | worst corner, margin |
 |---|---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.15 | 100.14 | 99.99 | 67% |
-| harvest_gain: over flipping disabled (39.63 uW) | >= 2.2 | 2.527 | 2.527 | 2.523 | 15% |
-| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 0.783 | (0.510) | (1.288) | 87% |
-| rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 4.95; 5.14 | 4.46; 4.50 | 5.44; 6.27 | 0.06 V (ff_hot) |
-| flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.857-0.858 | 0.849-0.858 | 0.843-0.856 | 12% |
-| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | 6; 0 | 6; 0 | |
-| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.95; 5.14 | 4.53; 4.53 | 5.44; 6.13 | 0.06 V (ff_hot) |
-| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.645 | 0.820 | 0.508 | 32% |
-| pulse_max, 30 samples | >= 3.0 us | 5.026 | 6.375 | 3.910 | 30% |
-| pulse_monotonic, 30 samples | >= 0 ns | 13.59 | 17.36 | 9.74 | 9.7 ns |
-| ref_startup (0 / 70 C) | <= 500 us | 15.5 / 11.9 | 9.9 / 5.5 | 20.8 / 19.2 | 96% |
-| ref_loop_gain | <= 0.9 | 0.364 | 0.369 | 0.361 | 59% |
-| stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.15; 0.857 | | | |
-| project: harvest_frozen_ratio, harvest_cal_flips | >= 0.75; <= 8 | 0.858; 6 (47) | 0.855; 6 (41) | 0.856; 6 (53) | |
-| project: search_loss_offp, search_loss_offn (offset at +-3 sigma) | <= 0.01 | 0.0080; 0.0095 | 0; **0.0162** | 0; **0.0153** | listed |
-| project: residue offset, 3 sigma, 2.5 V / 0 V / -0.5 V in | <= 5 mV | **6.2 / 11.9 / none** | **5.6 / 9.1 / none** | **6.6 / 16.1 / none** | listed |
-| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | 0.851; 0.860 | | | 13% |
-| project: arming_halves (offset -10 / +10 mV) | 0 | 0 | 0 | 0 | |
-| project: POR_N delay after VDD valid, four orders (0 / 70 C) | >= 500 us | 1451-1511 / 895-969 | 1987-2063 / 1241-1314 | 1016-1062 / 607-686 | 21% |
-| project: POR_N trip on / off (0 / 70 C) | <= 1.55 V; >= 0.6 V | 1.45, 1.28 / 1.15, 0.96 | 1.51, 1.34 / 1.21, 1.02 | 1.39, 1.22 / 1.10, 0.90 | 0.04 V |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.16 | 99.80 | 99.99 | ss_cold, 66% |
+| harvest_gain: over flipping disabled | >= 2.2 | 2.526 | 2.517 | 2.523 | ss_cold, 14% |
+| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 4.155 | (2.68) | (6.95) | tt, 31% |
+| rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 5.14; 5.30 | 4.43; 4.50 | **5.64**; 6.39 | ff_hot, **-0.14 V** (listed) |
+| flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.854-0.858 | 0.851-0.858 | 0.853-0.856 | ss_cold, 13% |
+| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | SWSS | SWFF | |
+| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.45 | RGSS | RGFF | RGWORST |
+| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.101) | (0.610) | ss_cold, 8% (6 samples) |
+| pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.230) | ff_hot, 8% (10 samples) |
+| pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples) |
+| ref_startup (0 / 70 C) | <= 500 us | REFST | | | |
+| ref_loop_gain | <= 0.9 | REFLG | | | |
+| stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.16; 0.854 | | | |
+| project: harvest_frozen_ratio, harvest_cal_flips | >= 0.75; <= 8 | 0.857; 6 (51) | 0.840; 6 (44) | 0.856; 6 (56) | ss_cold, 12% |
+| project: search_loss_offp, search_loss_offn (offset forced to +-4.3 mV) | <= 0.01 | 0; 0 | 0; 0 | **0.0168**; 0 | ff_hot (listed) |
+| project: residue offset, 3 sigma, -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30 samples | <= 5 mV | RESTT | RESSS | RESFF | ff_hot at 1.2 V |
+| project: residue_range (+-5 mV, -0.7 to 3.0 V); residue_open_margin (ff_hot) | 0; >= 0 ns | RRTT | RRSS | RRFF | |
+| project: zcd_offset_p, zcd_offset_n (sigma, 30 samples) | <= 3.333 mV | ZCTT | ZCSS | ZCFF | |
+| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | TSTT | TSSS | TSFF | ss_cold, 0.7% |
+| project: arming_halves (offset -10 / +10 mV) | 0 | ARM | | | |
 
-"none": at -0.5 V in the residue comparator takes no decision (doc/notes/residue-negative-common-mode.rst).
-Supply power is a row at tt only; the other corners are given for reference. The harvest
-at tt again with a 0.2 us step limit (once, outside CI): the same codes, 100.14 uW, ratio
-0.858 after the freeze (147,425 time points).
+Figures in brackets are outside a row (supply power is a row at tt only) or from fewer
+samples while designing (doc/runs.rst). The flip timing error (cal, the inductor's current
+at the switches' opening read as time): at code 32, before calibration, 816-914 ns early at
+tt (16.8-18.3 codes), 111-542 ns at ss_cold, 1125-1147 ns at ff_hot; at the frozen code,
+-46 to +21 ns at tt, -63 to -13 ns at ss_cold, -8 to +35 ns at ff_hot (10 samples a corner).
 
-Time points (budgets of the kimflip architecture, section 6, now project rows) and run time
-of each bench in that CI run, summed over its runs (one thread a run):
-
-| bench | runs | time points | budget | run time |
-|---|---|---|---|---|
-| harvest | 3 | 23,816-24,760 a run; a flip 308-413, start-up 215-288 | 40,000; 1,500; 2,000 | 433 s |
-| ref | 9 | 3,297-3,322 a run | 5,000 | 81 s |
-| oneshot | 93 | **379-393 a pulse** | 80 | 8,535 s |
-| cal | 33 | **466-673 a flip** (max) | 300 | 2,325 s |
-| sweep | 3 | **513-554 a flip** (max; about 410 on average) | 300 | 5,403 s |
-| resoff | 90 | | | 369 s |
-| tswap | 1 | up to 422 a flip | | 119 s |
-| arming | 12 | 2,008-2,099 a run | 5,000 | 66 s |
-
-About 17,300 s of run time in all, 38 minutes of wall time on 8 cores (the aim was 30); on 2
-cores it would take about two and a half hours, over CI's 120 minutes. The one-shot, cal
-and sweep benches are over their time-point budgets (listed, with what was tried in
-doc/notes/oneshot-point-budget.rst and doc/notes/residue-trapezoidal-decision.rst).
+CPU: the CI run stopped at 60 minutes had used about CPUTOTAL CPU s by then; a oneshot run
+took 290-370 s with every core busy (172 s alone), a cal run about 330 s, a harvest run 9-14
+minutes, a sweep run more than 40 minutes at ss_cold and ff_hot. CI's whole CPU on this
+machine comes to roughly 55,000 s, about 115 minutes on 8 cores: over the 30 minutes aimed
+at, near CI's 120-minute limit, and far over the 12,000 s that 2 cores allow (listed). The
+time-point budgets are missed: oneshot about 325 a pulse (80), cal 494-588 a flip (300),
+sweep up to 574 (300).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
 and at one ten times smaller; doc/runs.rst, with the cells of the previous landing): the

@@ -10,7 +10,7 @@ reached zero when the switches open. The target is at least 60 uW into 3.0 V at 
 corner (kimflip specification, section 1).
 
 ```
-make harvest    # the whole circuit at typical (about 4 minutes): prints the harvested power
+make harvest    # the whole circuit at typical (about 7 minutes): prints the harvested power
 make test       # the project's tests, then `signoff run` on every configuration in signoff/
 ```
 
@@ -96,16 +96,17 @@ transistors. kf_ctrl's own supply power is counted from the kit's Liberty
 | pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.101) | (0.610) | ss_cold, 8% (6 samples) |
 | pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.230) | ff_hot, 8% (10 samples) |
 | pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples) |
-| ref_startup (0 / 70 C) | <= 500 us | REFST | | | |
-| ref_loop_gain | <= 0.9 | REFLG | | | |
+| ref_startup (0 and 70 C) | <= 500 us | 7.5-20.0 over the corners | | | ff_hot at 0 C, 96% |
+| ref_loop_gain | <= 0.9 | 0.361-0.369 over the corners | | | ss_cold, 59% |
 | stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.16; 0.854 | | | |
 | project: harvest_frozen_ratio, harvest_cal_flips | >= 0.75; <= 8 | 0.857; 6 (51) | 0.840; 6 (44) | 0.856; 6 (56) | ss_cold, 12% |
 | project: search_loss_offp, search_loss_offn (offset forced to +-4.3 mV) | <= 0.01 | 0; 0 | 0; 0 | **0.0168**; 0 | ff_hot (listed) |
-| project: residue offset, 3 sigma, -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30 samples | <= 5 mV | RESTT | RESSS | RESFF | ff_hot at 1.2 V |
-| project: residue_range (+-5 mV, -0.7 to 3.0 V); residue_open_margin (ff_hot) | 0; >= 0 ns | RRTT | RRSS | RRFF | |
-| project: zcd_offset_p, zcd_offset_n (sigma, 30 samples) | <= 3.333 mV | ZCTT | ZCSS | ZCFF | |
-| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | TSTT | TSSS | TSFF | ss_cold, 0.7% |
-| project: arming_halves (offset -10 / +10 mV) | 0 | ARM | | | |
+| project: residue offset, 3 sigma, -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30 samples | <= 5 mV | worst over the corners: 3.32 / 3.26 / 3.85 / 2.10 / 2.12 | | | ff_hot at 1.2 V, 23% |
+| project: residue_range (+-5 mV, -0.7 to 3.0 V); residue_open_margin (ff_hot) | 0; >= 0 ns | 0 | 0 | 0; 10.33 | |
+| project: zcd_offset_p, zcd_offset_n (sigma, 30 samples) | <= 3.333 mV | 2.43-2.45; 2.55-2.59 over the corners | | | 22% |
+| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | 0.854; 0.861 | 0.829; 0.755 | 0.854; 0.864 | ss_cold, 0.7% |
+| project: arming_halves (offset -10 / +10 mV) | 0 | 0 | 0 | 0 | |
+| project: POR_N delay after VDD valid, four orders (0 and 70 C); trip on / off | >= 500 us; <= 1.55 V; >= 0.6 V | 608-2064 us; 1.51 V; 0.90 V, worst over the corners | | | trip on at ss_cold 0 C, 0.04 V |
 
 Figures in brackets are outside a row (supply power is a row at tt only) or from fewer
 samples while designing (doc/runs.rst). The flip timing error (cal, the inductor's current
@@ -113,13 +114,13 @@ at the switches' opening read as time): at code 32, before calibration, 816-914 
 tt (16.8-18.3 codes), 111-542 ns at ss_cold, 1125-1147 ns at ff_hot; at the frozen code,
 -46 to +21 ns at tt, -63 to -13 ns at ss_cold, -8 to +35 ns at ff_hot (10 samples a corner).
 
-CPU: the CI run stopped at 60 minutes had used about CPUTOTAL CPU s by then; a oneshot run
-took 290-370 s with every core busy (172 s alone), a cal run about 330 s, a harvest run 9-14
-minutes, a sweep run more than 40 minutes at ss_cold and ff_hot. CI's whole CPU on this
-machine comes to roughly 55,000 s, about 115 minutes on 8 cores: over the 30 minutes aimed
-at, near CI's 120-minute limit, and far over the 12,000 s that 2 cores allow (listed). The
-time-point budgets are missed: oneshot about 325 a pulse (80), cal 494-588 a flip (300),
-sweep up to 574 (300).
+CPU: the CI run stopped after 59 minutes had used about 31,000 CPU s by then. With every
+core busy a oneshot run took 290-370 s at trtol 1 (172 s alone), now about 240 s at the
+default trtol; a cal run about 330 s, a harvest run 9-14 minutes, a sweep run 40-50 minutes.
+The whole of CI on this machine comes to roughly 45,000 CPU s, about 100 minutes on 8 cores:
+over the 30 minutes aimed at, under CI's 120-minute limit, and far over the 12,000 s that 2
+cores would allow (listed as ci_time). The time-point budgets are missed: oneshot about 188
+a pulse (80), cal 494-588 a flip (300), sweep up to 574 (300).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
 and at one ten times smaller; doc/runs.rst, with the cells of the previous landing): the
@@ -128,12 +129,13 @@ directions (`flipev`) and the supply ramp (`startup`) give the same logic states
 0.2 us. Open: during the supply ramp the switch's G-S reads a positive overshoot at 2 us
 (up to 0.39 V at ff_hot, 0.006 V at 0.2 us) where its tie takes over
 (doc/notes/startup-floating-driver.rst). Either supply first with RST_N high throughout
-(`make supply-order`, 8 runs at tt, 0 and 70 C): every run calibrated to code 47 after six
-flips.
+(`make supply-order`, 8 runs at tt, 0 and 70 C, previous landing's cells): every run
+calibrated to code 47 after six flips.
 
 ## Layout of the repository
 
-- `cells/` leaf SPICE subcircuits, one block a file; `top/` the macro; `rtl/` the logic.
+- `cells/` leaf SPICE subcircuits, one block a file; `top/` the macro and its glue; `rtl/` the
+  logic; `layout/` the one-shot's klayout.db script (its device kinds so far) and their check.
 - `benches/` plain ngspice decks run by signoff (`signoff/kimflip.toml` lists them).
 - `scripts/` the logic's synthesis script, the count of its frozen supply power from the
   Liberty (`ctrl_power.py`), and the device-rating measurement (`ratings_ctl.py`,

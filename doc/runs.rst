@@ -520,3 +520,26 @@ drc,lvs`` checks them: DRC (the kit's KLayout deck and Magic's full rules) 6 of 
 drain 20 um from the tap; a tap at each end), li.5 (0.08 um of li beyond the end contacts),
 mcon spacing 0.19 um and m1's 0.083 um2 area, a substrate tap's licon.7 (0.12 um of tap in
 one direction). The array itself is not drawn yet.
+
+This landing's CI run and the runs after it
+-------------------------------------------
+
+The clean-clone CI run of commit 9a4e5b4 (``.ci/run``, empty HOME, this 8-core machine) was
+stopped after 59 minutes: the 44 tests had passed, and ``signoff run`` had finished harvest,
+cal, the sweep at tt and 32 of the oneshot bench's 93 runs, while the sweep's 40-minute
+time-out had ended its ss_cold and ff_hot runs on the fully loaded machine (now 90 minutes).
+Its figures: harvest as in the block runs above (the runs are deterministic: the same
+figures to every digit); cal, flip_ratio over 10 samples a corner 0.854-0.858 / 0.851-0.858
+/ 0.853-0.856, frozen codes 50-51 / 35-44 / 56, the flip timing error at code 32 816-914 /
+111-542 / 1125-1147 ns early and at the frozen code -46 to +21 / -63 to -13 / -8 to +35 ns,
+494-588 points at most a flip; sweep at tt, 6 flips, loss 0, best code 51 (0.8581 and
+0.8571), common mode at the strobe -0.008 to 2.508 V, v_gate_max 4.90 V, 574 points at most
+a flip; oneshot at tt with 30 samples (trtol 1), w0 0.727-0.781 us, w63 4.083-4.300 us,
+step_min 9.35-10.00 ns, 321-329 points a pulse, 290-370 s a run.
+
+After it, on the final cells, each remaining bench at every corner with its samples
+(``signoff sim signoff/kimflip.toml BENCH``): sweepoff (offp 0 / 0 / 0.0168, offn 0),
+tswap (0.854, 0.829, 0.854; 0.861, 0.755, 0.864), resoff (3 sigma at most 3.32 / 3.26 /
+3.85 / 2.10 / 2.12 mV at -0.7 / 0 / 1.2 / 2.5 / 3.0 V), zcdoff (sigma 2.43-2.45 mV ZC_P,
+2.55-2.59 mV ZC_N), resrange (0 wrong), resopen (10.33 ns), arming (0 unarmed halves,
+2,008-2,163 points), ref (every row met; POR_N trip on 1.513 V at ss_cold, 0 C).

@@ -56,9 +56,10 @@ cwl  flip 0 20f
 .nodeset v(xdut.q)=0 v(xdut.a)={vdd}
 
 
-* ngspice's default trtol: the 64 widths agree with those at trtol 1 within 3.3 ns and the
-* smallest step reads 7.48 against 7.69 ns (ff_hot, nominal), at 188 points a pulse against
-* 324 and 70% of the CPU; trtol 1 put CI over its time (doc/notes/oneshot-point-budget.rst)
+* trtol 3: the smallest step at ss_cold reads 11.6-12.7 ns against 13.1-13.5 at trtol 1
+* (three samples), at 230 points a pulse against 324 and 85% of the CPU, which CI's time
+* needs; the default trtol read -3.8 ns in one of them (doc/notes/oneshot-point-budget.rst)
+.option trtol=3
 
 * the corner's values for the control section
 .csparam vddc = {vdd}

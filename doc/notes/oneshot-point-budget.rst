@@ -84,6 +84,9 @@ Later (steered DAC, 100 ns step limit)
   default trtol, 188 points a pulse, 241 s, w0 0.6079, w63 3.2731, step_min 7.48 ns; Gear
   at trtol 1, 412 points, 380 s, step_min 7.66 ns. The oneshot bench is 93 runs of CI, and
   with trtol 1 the whole of CI came to about 120 minutes on this 8-core machine, CI's limit;
-  the bench now runs at the default trtol. Its widths then move by up to 3.3 ns with the
-  tolerance, against at least 100 ns of margin on w0 and w63 and about 7.4 ns on the
-  smallest step at ff_hot. Still over the budget of 80 points a pulse (listed).
+  the bench ran at the default trtol, and its 6 samples at ss_cold then read a
+  smallest step of -3.82 ns in sample 3 (w0 up to 1.148 us), where trtol 1 reads 13.45 ns: the
+  default tolerance decides the row there. Three samples at ss_cold at trtol 1 and 3: step_min
+  13.09 / 13.28 / 13.45 and 11.59 / 12.33 / 12.67 ns, w0 1.078 / 1.151 / 1.141 and 1.076 /
+  1.148 / 1.138 us, 324 and 230 points a pulse, 300-336 and 259-269 s a run. The bench runs at
+  trtol 3. Still over the budget of 80 points a pulse (listed).

@@ -93,9 +93,9 @@ transistors. kf_ctrl's own supply power is counted from the kit's Liberty
 | flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.854-0.858 | 0.851-0.858 | 0.853-0.856 | ss_cold, 13% |
 | search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | SWSS | SWFF | |
 | rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.45 | RGSS | RGFF | RGWORST |
-| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.101) | (0.610) | ss_cold, 8% (6 samples) |
-| pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.230) | ff_hot, 8% (10 samples) |
-| pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples) |
+| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.148) | (0.616) | ss_cold, 4% (3 samples) |
+| pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.269) | ff_hot, 9% (6 samples) |
+| pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples, trtol 1) |
 | ref_startup (0 and 70 C) | <= 500 us | 7.5-20.0 over the corners | | | ff_hot at 0 C, 96% |
 | ref_loop_gain | <= 0.9 | 0.361-0.369 over the corners | | | ss_cold, 59% |
 | stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.16; 0.854 | | | |
@@ -115,11 +115,12 @@ tt (16.8-18.3 codes), 111-542 ns at ss_cold, 1125-1147 ns at ff_hot; at the froz
 -46 to +21 ns at tt, -63 to -13 ns at ss_cold, -8 to +35 ns at ff_hot (10 samples a corner).
 
 CPU: the CI run stopped after 59 minutes had used about 31,000 CPU s by then. With every
-core busy a oneshot run took 290-370 s at trtol 1 (172 s alone), now about 240 s at the
-default trtol; a cal run about 330 s, a harvest run 9-14 minutes, a sweep run 40-50 minutes.
-The whole of CI on this machine comes to roughly 45,000 CPU s, about 100 minutes on 8 cores:
+core busy a oneshot run took 290-370 s at trtol 1 (172 s alone), now about 265 s at trtol 3
+(the default trtol decided pulse_monotonic in a sample, doc/notes/oneshot-point-budget.rst);
+a cal run about 330 s, a harvest run 9-14 minutes, a sweep run 40-50 minutes. The whole of
+CI on this machine comes to roughly 50,000 CPU s, about 105 minutes on 8 cores:
 over the 30 minutes aimed at, under CI's 120-minute limit, and far over the 12,000 s that 2
-cores would allow (listed as ci_time). The time-point budgets are missed: oneshot about 188
+cores would allow (listed as ci_time). The time-point budgets are missed: oneshot about 230
 a pulse (80), cal 494-588 a flip (300), sweep up to 574 (300).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit

@@ -21,7 +21,8 @@ Cause
   smaller pair kept CS above -0.3 V.
 
 Fix
-  Not made yet; the rows rating_gate and rating_gate_sweep stand in signoff/pending. Two
+  Not made yet; the row rating_gate stands in signoff/pending (the sweep's flips at ff_hot,
+  strobed from FLIP directly, read 5.41 V: rating_gate_sweep is met). Two
   ways: limit the edge that reaches the followers' gates (a matched series resistance on
   both inputs, a few ns with the gates' capacitance, whose lag is common to both inputs),
   or keep CS held through the opening and the closing, releasing it only while the ring is

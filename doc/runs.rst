@@ -542,4 +542,7 @@ After it, on the final cells, each remaining bench at every corner with its samp
 tswap (0.854, 0.829, 0.854; 0.861, 0.755, 0.864), resoff (3 sigma at most 3.32 / 3.26 /
 3.85 / 2.10 / 2.12 mV at -0.7 / 0 / 1.2 / 2.5 / 3.0 V), zcdoff (sigma 2.43-2.45 mV ZC_P,
 2.55-2.59 mV ZC_N), resrange (0 wrong), resopen (10.33 ns), arming (0 unarmed halves,
-2,008-2,163 points), ref (every row met; POR_N trip on 1.513 V at ss_cold, 0 C).
+2,008-2,163 points), ref (every row met; POR_N trip on 1.513 V at ss_cold, 0 C); sweep at
+ss_cold and ff_hot (6 flips each, loss 0.0014 and 0, v_gate_max 4.53 and 5.41 V, v_drain_max
+4.82 and 6.39 V, up to 575 and 605 points a flip, 40-45 minutes a run with the other cores
+busy); oneshot at ss_cold, three samples at trtol 1 and at trtol 3 (doc/notes/oneshot-point-budget.rst).

@@ -91,8 +91,8 @@ transistors. kf_ctrl's own supply power is counted from the kit's Liberty
 | supply_power: VHIGH and VDD after the freeze | <= 6 uW | 4.155 | (2.68) | (6.95) | tt, 31% |
 | rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 5.14; 5.30 | 4.43; 4.50 | **5.64**; 6.39 | ff_hot, **-0.14 V** (listed) |
 | flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.854-0.858 | 0.851-0.858 | 0.853-0.856 | ss_cold, 13% |
-| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | SWSS | 6; 0 | |
-| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.45 | RGSS | 5.41; 6.39 | ff_hot, 0.09 V |
+| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | 6; 0.0014 | 6; 0 | ss_cold, 86% |
+| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.45 | 4.53; 4.82 | 5.41; 6.39 | ff_hot, 0.09 V |
 | pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.148) | (0.616) | ss_cold, 4% (3 samples) |
 | pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.269) | ff_hot, 9% (6 samples) |
 | pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples, trtol 1) |
@@ -121,7 +121,7 @@ a cal run about 330 s, a harvest run 9-14 minutes, a sweep run 40-50 minutes. Th
 CI on this machine comes to roughly 50,000 CPU s, about 105 minutes on 8 cores:
 over the 30 minutes aimed at, under CI's 120-minute limit, and far over the 12,000 s that 2
 cores would allow (listed as ci_time). The time-point budgets are missed: oneshot about 230
-a pulse (80), cal 494-588 a flip (300), sweep up to 574 (300).
+a pulse (80), cal 494-588 a flip (300), sweep up to 605 (300).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
 and at one ten times smaller; doc/runs.rst, with the cells of the previous landing): the

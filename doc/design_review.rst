@@ -361,7 +361,9 @@ between the parts, by hand, with no simulation.
        decision's sign at +-5 mV over 12 common modes from -0.7 to 3.0 V, every corner);
        ``sweepoff`` rows search_loss_offp and _offn with the offset forced to 4.3 mV;
        ``cal`` row flip_ratio. The same decisions at a ten times smaller step limit
-       (resopen, resoff, resrange; doc/runs.rst).
+       (resopen, resoff, resrange; doc/runs.rst). Open: at ff_hot an early opening kicks
+       the tail node below VSS, 5.645 V gate to source in the harvest (rating_gate, listed;
+       doc/notes/residue-opening-kick.rst).
    * - H1
      - The decision is taken while the switches conduct, so its common mode follows
        VHAR_N: about 0 V from state B and about 2.5 V from state A; a level shift in the

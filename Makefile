@@ -89,13 +89,13 @@ oneshot cal sweep sweepoff tswap arming zcdoff: all
 	signoff sim $(CONFIG) $@
 zcd flip weak: all
 	for c in tt ss_cold ff_hot; do signoff sim $(EXTRA) $@ --corner $$c; done
-# design review R1: the clock's first edge stepped over one clock period
+# the clock's first edge stepped over one clock period
 phase: all
 	signoff sim $(EXTRA) phase --corner tt --at clk_at=25u,75u,125u,175u,225u
-# design review R5 and T4: either supply first, RST_N high throughout, at 0 and 70 C
+# either supply first, RST_N high throughout, at 0 and 70 C
 supply-order: all
 	signoff sim $(EXTRA) order --corner tt --at vd_at=0,100u --at vh_at=0,100u --at temp=0,70
-# design review R2: the one-shot at both-high cold and both-low hot R*C (the slow and fast
+# the one-shot at both-high cold and both-low hot R*C (the slow and fast
 # corners carry res and cap high and low at 0 and 70 C)
 rc-extremes: all
 	for c in ss_cold ff_hot; do signoff sim $(CONFIG) oneshot --corner $$c --samples 0; done

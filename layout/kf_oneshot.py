@@ -1,11 +1,7 @@
-"""kf_oneshot layout
-
-Draws with klayout.db alone: the kit's KLayout PCells need a package that is not
-installed, so each device kind is drawn here from its layers, and the kit's hd cells are
-placed by instance from the kit's GDS.
-
-    $PYTHON_EXE layout/kf_oneshot.py devices   # one cell per device kind, build/layout/
-"""
+"""kf_oneshot layout"""
+# The kit's KLayout PCells need a package that is not installed: each device kind is drawn
+# here from its layers, and the kit's hd cells are placed by instance from the kit's GDS.
+# $PYTHON_EXE layout/kf_oneshot.py devices   writes one cell per device kind to build/layout/
 import os
 import sys
 

@@ -47,6 +47,9 @@ let lp = 0
 let ln = 0
 let loss = 0
 let pts_mean = 0
+let sa = 0
+let flipsv = vector(2)
+let lossv = vector(2)
 let ratp = vector(64)
 let ratn = vector(64)
 let wid = vector(64)
@@ -204,41 +207,62 @@ echo "t_open_ns_n = $&t_open_ns_n"
 echo "bias_codes_p = $&bias_codes_p"
 echo "bias_codes_n = $&bias_codes_n"
 
-* ============ part 2: the search, CAL_DONE low, flips alternating p, n, p, ... ============
+* ============ part 2: the search, CAL_DONE low, flips alternating in direction ============
+* twice: from state A first (flips p, n, p, ...: sa = 0) and from state B first (sa = 1); the
+* phase of the harvester at reset sets which comes first, so the worse of the two is judged
 alter vcd dc = 0
-let code = 32
-let under = 32
-let flips = 0
-let dirb = 0
-while under ge 1
-  let vpre = 3.0 - 6.0*dirb
-  alter vpre dc = $&vpre
+let sa = 0
+while sa < 2
+  let code = 32
+  let under = 32
+  let flips = 0
+  let dirb = sa
+  while under ge 1
+    let vpre = 3.0 - 6.0*dirb
+    alter vpre dc = $&vpre
 .include benches/flipcode.inc
-  let tend = 0.2u + 1.25*wid[code] + 1.3u
-  tran 10n $&tend 0 $&tmx
-  let npts = length(time)
-  let ptssum = ptssum + npts
-  let nflip = nflip + 1
-  let ptsmax = ptsmax*(ptsmax ge npts) + npts*(npts gt ptsmax)
-  meas tran tf when v(flip)=$&vh fall=1
-  let ta = tf + 1.0u
-  meas tran resv find v(res) at=$&ta
-  let resn = resv gt vh
-  let flips = flips + 1
-  echo "search: flip $&flips, dir $&dirb, code $&code, res $&resn"
+    let tend = 0.2u + 1.25*wid[code] + 1.3u
+    tran 10n $&tend 0 $&tmx
+    let npts = length(time)
+    let ptssum = ptssum + npts
+    let nflip = nflip + 1
+    let ptsmax = ptsmax*(ptsmax ge npts) + npts*(npts gt ptsmax)
+    meas tran tf when v(flip)=$&vh fall=1
+    let ta = tf + 1.0u
+    meas tran resv find v(res) at=$&ta
+    let resn = resv gt vh
+    let flips = flips + 1
+    echo "search from $&sa: flip $&flips, dir $&dirb, code $&code, res $&resn"
 .include benches/ctrl_rule.inc
-  let dirb = 1 - dirb
+    let dirb = 1 - dirb
+  end
+  * the frozen code's flips with CAL_DONE high are part 1's flips at that code
+  let ratio_frozen_p = ratp[code]
+  let ratio_frozen_n = ratn[code]
+  let lp = best_ratio_p - ratio_frozen_p
+  let ln = best_ratio_n - ratio_frozen_n
+  let loss = lp*(lp ge ln) + ln*(ln gt lp)
+  let flipsv[sa] = flips
+  let lossv[sa] = loss
+  if sa = 0
+    echo "flips_a = $&flips"
+    echo "code_a = $&code"
+    echo "ratio_frozen_p_a = $&ratio_frozen_p"
+    echo "ratio_frozen_n_a = $&ratio_frozen_n"
+    echo "loss_a = $&loss"
+  else
+    echo "flips_b = $&flips"
+    echo "code_b = $&code"
+    echo "ratio_frozen_p_b = $&ratio_frozen_p"
+    echo "ratio_frozen_n_b = $&ratio_frozen_n"
+    echo "loss_b = $&loss"
+  end
+  let sa = sa + 1
 end
+* the rows judge the worse start
+let flips = vecmax(flipsv)
+let loss = vecmax(lossv)
 echo "flips = $&flips"
-echo "code = $&code"
-* the frozen code's flips with CAL_DONE high are part 1's flips at that code
-let ratio_frozen_p = ratp[code]
-let ratio_frozen_n = ratn[code]
-let lp = best_ratio_p - ratio_frozen_p
-let ln = best_ratio_n - ratio_frozen_n
-let loss = lp*(lp ge ln) + ln*(ln gt lp)
-echo "ratio_frozen_p = $&ratio_frozen_p"
-echo "ratio_frozen_n = $&ratio_frozen_n"
 echo "loss = $&loss"
 let pts_mean = ptssum/nflip
 echo "pts_max = $&ptsmax"

@@ -105,9 +105,7 @@ while cs < 2
 end
 
 * ============ the best code about each frozen code, CAL_DONE high, no offset ============
-* In each direction, from each frozen code, the climb moves to the better neighbour until
-* neither neighbour is better: the flip ratio has one peak over the codes
-* (doc/notes/sweep-split.rst), so the climb ends on the sweep's best code.
+* In each direction, from each frozen code (benches/climb.inc)
 alter vcd dc = $&vddc
 alter vrof dc = 0
 let d = 0
@@ -117,58 +115,7 @@ while d < 2
   let s = 0
   while s < 2
     let cur = fc[s]
-    let go = 1
-    while go > 0
-      let j = -1
-      while j le 1
-        let cc = cur + j
-        if (cc ge 0) and (cc le 63)
-          if rat[64*d + cc] lt 0
-            let code = cc
-.include benches/flipcode.inc
-            let tend = 0.2u + 1.3*wlast*(76 - clast)/(76 - code) + 1.3u
-            tran 10n $&tend 0 $&tmx
-            let npts = length(time)
-            let ptssum = ptssum + npts
-            let nflip = nflip + 1
-            let ptsmax = ptsmax*(ptsmax ge npts) + npts*(npts gt ptsmax)
-            let vbf = v(vhar_p) - v(vhar_n)
-            meas tran tr when v(flip)=$&vh rise=1
-            meas tran tf when v(flip)=$&vh fall=1
-            let ta = tf + 1.0u
-            if ta gt tend
-              echo "sweepoff: FLIP fell at $&tf s, less than 1 us before the run's end $&tend s"
-              quit 1
-            end
-            let wlast = tf - tr
-            let clast = code
-            meas tran vbf0 find vbf at=0.19u
-            meas tran vbf1 find vbf at=$&ta
-            let rat[64*d + cc] = abs(vbf1)/abs(vbf0)
-            let rr = rat[64*d + cc]
-            echo "flip ratio: dir $&d, code $&cc, $&rr"
-          end
-        end
-        let j = j + 1
-      end
-      let nxt = cur
-      let rbest = rat[64*d + cur]
-      if cur gt 0
-        if rat[64*d + cur - 1] gt rbest
-          let nxt = cur - 1
-          let rbest = rat[64*d + cur - 1]
-        end
-      end
-      if cur lt 63
-        if rat[64*d + cur + 1] gt rbest
-          let nxt = cur + 1
-        end
-      end
-      if nxt = cur
-        let go = 0
-      end
-      let cur = nxt
-    end
+.include benches/climb.inc
     let s = s + 1
   end
   let d = d + 1

@@ -16,13 +16,15 @@ Shared pieces:
   10 ohm, 100 nF), supplies through 10 ohm with 100 nF, a 4 kHz clock, reset and flip enable;
   kf_ctrl co-simulated (harvest, phase, order).
 - ``benches/flippath.inc``: the flip path of the single-flip benches (sweep, sweepoff,
-  tswap): kf_bridge with FWD low, kf_flipsw, kf_residue, kf_oneshot with its bias from
+  tswap, codeloss): kf_bridge with FWD low, kf_flipsw, kf_residue, kf_oneshot with its bias from
   kf_ref, the glue's FLIP_G gate, the inductor, CP charged before each flip, VRECT held at
   3.0 V. Each transient is one flip; the control section sets the direction (VPRE), the code
   (VC0-VC5, through ``benches/flipcode.inc``), CAL_DONE (VCD) and the residue comparator's
   forced offset (VROF) with ``alter``, so the circuit is read once a run.
 - ``benches/ctrl_rule.inc``: kf_ctrl's search rule (rtl/kf_ctrl.sv) as control lines, one
   decision a flip, for sweep, sweepoff, cal and tswap.
+- ``benches/climb.inc``: from a code, in one direction, the climb to the code whose two
+  neighbours both give a lower flip ratio (CAL_DONE high), for sweepoff and codeloss.
 - ``top/kf_glue.spice``: the glue (FWD, TRIG, FLIP_G), shared by the macro and the arming
   and zcdoff benches.
 - ``benches/cosim/``: the co-simulated kf_ctrl and the stand-in parts of the event benches.
@@ -42,8 +44,10 @@ B), set by VPRE through a 10 ohm bench switch that opens 0.1 us into the run; no
 piezo current. TRIG rises 0.2 us into the run; the run lasts until at least 1.0 us after
 FLIP falls. Gear, step limit tmx (200 ns); the step control sets the steps (about 400 time
 points a flip). Part 1: the 64 codes with CAL_DONE high, both directions, with the device
-ratings of every run. Part 2: the search with kf_ctrl's rule, CAL_DONE low, from +3 V first;
-the frozen code's flip ratios are part 1's at that code (the same flip). 134 flips a run.
+ratings of every run. Part 2: the search with kf_ctrl's rule, CAL_DONE low, twice: from +3 V
+first (state A first) and from -3 V first (state B first), as the harvester's phase at reset
+sets which comes first; the frozen code's flip ratios are part 1's at that code (the same
+flip), and the rows judge the worse of the two searches. 140 flips a run.
 
 ==================================== ====== ===========================================================
 figure                               unit   what it is
@@ -57,11 +61,14 @@ cm_min_v, cm_max_v                   V      the same over both directions
 w_ns_cC                              ns     FLIP's width (VDD/2 to VDD/2), direction p
 best_ratio_p, best_code_p, ...              the best flip ratio and its code, each direction
 best_ratio                                  the better of the two
-flips                                flips  flips from the start of the search to the frozen code
-code                                        the frozen code
-ratio_frozen_p, ratio_frozen_n              the frozen code's flip ratios, CAL_DONE high
-loss                                        the larger of best_ratio_p - ratio_frozen_p and
-                                            best_ratio_n - ratio_frozen_n
+flips_a, flips_b                     flips  flips from the start of the search to the frozen code, from
+                                            state A first (a) and from state B first (b)
+code_a, code_b                              the frozen code of each search
+ratio_frozen_{p,n}_{a,b}                    the frozen code's flip ratios, CAL_DONE high
+loss_a, loss_b                              the larger of best_ratio_p - ratio_frozen_p and
+                                            best_ratio_n - ratio_frozen_n, each search
+flips, loss                          flips  the larger of the two searches' (rows search_flips,
+                                            search_loss)
 t_open_ns_p, t_open_ns_n             ns     FLIP's fall to the switches' opening (G - S through 1 V)
                                             at the best code
 step_ns                              ns     the width step from the best code to the next
@@ -235,6 +242,11 @@ the rising thresholds 0.15 mV higher and the falling ones the same, in ten times
 harvest (CI; rows harvest, harvest_typical, harvest_gain, supply_power, rating_gate, rating_drain)
 --------------------------------------------------------------------------------------------------
 
+A command bench (``scripts/harvest_run.py``): it runs ``benches/harvest.sp``, the device
+ratings of that run (``scripts/ratings.py``), then ``benches/codeloss.sp`` with the code that
+the run's search froze, each with the corner's header and the blocks' netlist; the project
+rows harvest_frozen_ratio, harvest_cal_flips and harvest_code_loss read it too.
+
 The whole macro calibrating, harvesting, then with flipping disabled (``benches/fixture.inc``;
 every analog block, the glue and every kit cell inside a block on transistors; kf_ctrl
 co-simulated). Supplies ramp in 10 us, RST_N rises at 50 us; the reference starts and READY
@@ -261,10 +273,20 @@ t_ready_us                           us     READY's rise
 time_points, pts_startup, pts_flip          accepted time points: the run, its first 15 us, around
                                             the first flip after the freeze
 v_gate_max, v_drain_max              V      the device ratings (scripts/ratings.py)
+flip_best_code_p, flip_best_code_n          codeloss: the flip path's best code in each direction, climbed
+                                            to from the frozen code (``benches/climb.inc``)
+flip_best_ratio_p, flip_best_ratio_n        its flip ratio (single flips from +-3 V, CAL_DONE high)
+flip_ratio_frozen_p, ..._n                  the frozen code's flip ratio there
+code_loss                                   the larger, over the two directions, of the best flip ratio
+                                            less the frozen code's: the whole macro's search against
+                                            the sweep's best code
+climb_flips, climb_pts_max, ...             the climb's flips and their time points
 ==================================== ====== ===========================================================
 
 Deck parameter tmax: the step limit (2 us; ``--at tmax=0.2u`` for the check at a ten times
-smaller one).
+smaller one). codeloss takes the frozen code as the parameter cfz; it climbs as sweepoff does,
+6 flips when the frozen code is the best in both directions, about 2 more for each code
+between them.
 
 ref (CI; rows ref_startup, ref_loop_gain, por_*)
 ------------------------------------------------

@@ -139,8 +139,9 @@ calibrated to code 47 after six flips.
   logic; `layout/` the one-shot's klayout.db script (its device kinds so far) and their check.
 - `benches/` plain ngspice decks run by signoff (`signoff/kimflip.toml` lists them).
 - `scripts/` the logic's synthesis script, the count of its frozen supply power from the
-  Liberty (`ctrl_power.py`), and the device-rating measurement (`ratings_ctl.py`,
-  `ratings.py`), with their tests in `tests/`.
+  Liberty (`ctrl_power.py`), the device-rating measurement (`ratings_ctl.py`,
+  `ratings.py`) and the harvest bench's driver (`harvest_run.py`: the whole-macro run, its
+  ratings, then its frozen code in the flip path), with their tests in `tests/`.
 - `benches/cosim/` kf_ctrl's co-simulated form for the whole-macro benches (the d_cosim
   wrapper with transistor port buffers, the Verilog wrapper that prints the run's progress)
   and the known-answer search that tests it.

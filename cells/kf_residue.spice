@@ -60,14 +60,10 @@ XNC1 B1 VHC D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 XNC2 B2 VHC D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 * tail, gate EV: limited, and off outside the window
 XNT CN EV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* D1/D2 joined while STROBE is high (TF: FON; TGB: not EV): both start the window at one
-* level, whatever the switches' closing left on each (a drain left 0.6 V lower turned its
-* cascode on first: about 10 mV of input at 2.5 V in); open outside the flip, where LX's
-* swing at the opening would reach D2 through D1; the TGB device in the middle gives its
-* charge to both sides alike; 1/0.5, the least
-XEQ1 D1 TF X1 VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XEQ2 X1 TGB X2 VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-XEQ3 X2 TF D2 VHC sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
+* pre-bias tail while STROBE is high (SA), a few uA: the pair and cascodes set D1/D2 from the
+* inputs before the window, where floating they kept the switches' closing (up to 0.6 V
+* apart: about 10 mV of input at 2.5 V in); 0.42/8, the least current; drain on CN as XNT's
+XNTW CN SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * B1/B2 precharge to VHC (gate TGB: on outside the window)
 XBR1 B1 TGB VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 XBR2 B2 TGB VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -83,7 +79,7 @@ XMN2 O2 O1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=32 l=1 ad=9.28 as=9.28 pd=64.5
 XMR1 O1 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 XMR2 O2 EVB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
 * reset outside FON: CS (the pair's n-well) to VSS against LX's edge at an early opening;
-* W 80: XBP2's gate to CS at ff_hot 5.627 V in the harvest (5.645 V with W 20)
+* W 80: XBP2's gate to CS at ff_hot 5.626 V in the harvest (5.645 V with W 20)
 XMR5 CS FONB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0.0036 nrs=0.0036
 * regeneration loads, MIM 5 x 5 um (50 fF): the step control follows the regeneration
 XCO1 O1 VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5

@@ -362,7 +362,7 @@ between the parts, by hand, with no simulation.
        ``sweepoff`` rows search_loss_offp and _offn with the offset forced to 4.3 mV;
        ``cal`` row flip_ratio. The same decisions at a ten times smaller step limit
        (resopen, resoff, resrange; doc/runs.rst). Open: at ff_hot an early opening kicks
-       the tail node below VSS, 5.627 V gate to source in the harvest (rating_gate, listed;
+       the tail node below VSS, 5.626 V gate to source in the harvest (rating_gate, listed;
        doc/notes/residue-opening-kick.rst).
    * - H1
      - The decision is taken while the switches conduct, so its common mode follows
@@ -450,5 +450,5 @@ between the parts, by hand, with no simulation.
    * - G7
      - ss_cold: state-A decisions read early; search froze 44, loss 0.018.
      - row 4
-     - D1/D2 joined while STROBE is high (doc/notes/residue-drain-memory.rst).
+     - Pre-bias tail on CN while STROBE is high (doc/notes/residue-drain-memory.rst).
      - CI: ``sweep`` search_loss from both starts; ``harvest`` row harvest_code_loss.

@@ -7,8 +7,46 @@ runs made while designing, with the command that made each figure. Every figure 
 from the schematic (transistors with junction areas and estimated wire loads; no layout is
 drawn yet). "Not run" says what has not been run yet.
 
-Block runs of this landing (before its CI run)
-----------------------------------------------
+Block runs of the residue comparator's pre-bias tail (before its CI run)
+-----------------------------------------------------------------------
+
+kf_residue's NMOS pair pre-biased while STROBE is high (XNTW) and its tail node's reset
+device at W 80, the sweep's search from both starts, the harvest's frozen code in the flip
+path (doc/notes/residue-drain-memory.rst). Schematic, ``signoff sim signoff/kimflip.toml
+BENCH`` on this machine (every bench's rating lines made from the cells of the run), unless
+a scratch configuration is named.
+
+- The fault, on the cell before this change, at ss_cold: sweep from state B first codes 32,
+  48, 40, 44 (read early), 46, 45, frozen 44, loss 0.0179; from state A first 43, loss
+  0.0014. harvest: code 44, code_loss 0.0179, flip ratio after the freeze 0.840.
+- sweep, both starts: codes 51 / 43 / 56 at tt / ss_cold / ff_hot (best 51 / 42 / 56 in both
+  directions), loss 0 / 0.0016 / 0, six flips; rating_gate_sweep 4.90 / 4.53 / 5.41 V,
+  rating_drain_sweep up to 6.38 V; pts_max 585 / 585 / 587; about 17 minutes a run with
+  eight simulations on eight cores.
+- harvest: 100.23 / 100.14 / 99.98 uW, gain 2.528 / 2.527 / 2.523, supply 4.153 uW at tt,
+  codes 51 / 43 / 56 after six flips, flip ratio after the freeze 0.857 / 0.855 / 0.855,
+  code_loss 0 / 0.0016 / 0 (the climb: 6, 8 and 6 flips), v_gate_max 5.14 / 4.61 / 5.626 V
+  (ff_hot: XBP2, listed), v_drain_max up to 6.37 V; 23,766-25,076 time points.
+- resoff, 30 samples a corner, 3 sigma about the mean (signoff's figure, the worse sign) at
+  -0.7 / 0 / 1.2 / 2.5 / 3.0 V in: tt 3.72 / 3.70 / 2.13 / 2.38 / 2.45 mV, ss_cold 3.80 /
+  3.67 / 2.26 / 2.42 / 2.63, ff_hot 3.82 / 3.83 / 2.08 / 2.35 / 2.42. resrange: no wrong
+  decision at any corner, decisions within 6.7 / 12.7 / 5.5 ns. resopen (ff_hot): decisions
+  3.9 and 5.4 ns after the strobe, margin 9.82 ns.
+- sweepoff: codes 51 / 43 / 57 with the offset at +4.3 mV, loss_offp 0 / 0.0016 / 0.0168
+  (ff_hot listed, as before); 51 / 42 / 56 at -4.3 mV, loss_offn 0. tswap: 0.847 / 0.829 /
+  0.855 (frozen at 0 C, run at 70 C) and 0.854 / 0.752 / 0.863 (70 to 0 C) at tt / ss_cold /
+  ff_hot.
+- The same decisions at a ten times smaller step limit: the sweep's flip path at ss_cold
+  (scratch configuration), codes 43 and 44 from each direction with CAL_DONE low, at 200 and
+  20 ns: RES 1, 0, 0, 1 for 43 from A, 43 from B, 44 from A, 44 from B at both.
+- Tried first and dropped (doc/notes/residue-drain-memory.rst): D1 and D2 joined by PMOS
+  switches. Joined whenever the window was closed: rating_gate_sweep 6.02 V at ff_hot.
+  Joined while STROBE was high: loss 0.0017 at ss_cold, but the clean-clone CI run of
+  commit 60390f5, stopped after 45 minutes, read 5.85 V on the switches in the harvest at
+  ff_hot (5.31 V at tt).
+
+Block runs of the previous landing (before its CI run)
+------------------------------------------------------
 
 The residue comparator with complementary inputs, the one-shot with its DAC steered at the
 drain, the benches that read the circuit once, and the glue's strobe gate. The sections

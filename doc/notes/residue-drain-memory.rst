@@ -8,9 +8,9 @@ Seen
   66 ns after the inductor's current had reversed (V(LX) - V(VHAR_N) = -7.6 mV at the
   strobe). The sweep bench's own search started from state A, so it tested code 44 in state
   B, where the decision was right, and read a loss of 0.0014. Run from state B first
-  (``signoff sim signoff/kimflip.toml sweep --corner ss_cold``, this change's bench on the
-  cell before it): codes 32, 48, 40, 44 (read early), 46, 45, frozen 44, loss 0.0179; from
-  state A first 43, loss 0.0014. The harvest bench's new row read the same: code_loss
+  (``signoff sim signoff/kimflip.toml sweep --corner ss_cold``, the bench of this change on
+  the cell before it): codes 32, 48, 40, 44 (read early), 46, 45, frozen 44, loss 0.0179;
+  from state A first 43, loss 0.0014. The harvest bench's new row read the same: code_loss
   0.0179.
 
   A scratch deck of that one flip (the sweep's flip path, code 44, CAL_DONE low, the
@@ -30,18 +30,24 @@ Cause
   drains never differ.
 
 Fix
-  cells/kf_residue.spice: D1 and D2 are joined while STROBE is high (XEQ1-XEQ3, three PMOS
-  1/0.5 in series: the outer two on while FON, the middle one while not EV), so every window
-  starts with both drains at one level. The scratch flip then reads late (D1 = D2 = 3.63 V
-  at the strobe; B2 falls first). A first cut joined them whenever the window was closed (one
-  PMOS on TGB): rating_gate_sweep rose from 5.41 to 6.02 V at ff_hot (XNI2, gate to drain),
-  as LX's swing at an early opening reached D2 through D1 while VHAR_N stayed low; joined
-  only while the switches conduct, LX and VHAR_N move together and the sweep reads 5.41 V.
+  cells/kf_residue.spice: a pre-bias tail on CN while STROBE is high (XNTW, NMOS 0.42/8 on
+  SA, a few uA), as the PMOS path has one on CS: through the flip the pair and its cascodes
+  hold D1 and D2 at the level that the inputs set, so each window starts from the same state
+  and what imbalance there is follows the input. The scratch flip then reads late: D1 2.502
+  V, D2 2.500 V at the strobe, B2 falls first, and the decision is about 2 ns sooner.
+
+  Tried first: D1 and D2 joined by PMOS switches (gates on VHC's level shifters).
+  Joined whenever the window was closed (one PMOS on TGB): rating_gate_sweep 6.02 V at
+  ff_hot (XNI2), as LX's swing at an early opening reached D2 through D1. Joined only while
+  STROBE is high (three PMOS in series, on TF and TGB): the decisions were right, but the
+  clean-clone CI run of that cell read 5.85 V from gate to source on the middle PMOS in the
+  harvest at ff_hot (its gate at VHC, the drains kicked to -0.65 V by the opening), and
+  5.31 V at tt. The scratch runs before it had used rating lines made from the cell before
+  the switches, so they had not measured them; the ratings are made again from the cells
+  before every run now reported. The drains swing from about -0.65 to 7.4 V at ff_hot,
+  which no device with a fixed gate level can join; the pre-bias tail adds no device to
+  them.
 
   The tail node's reset device XMR5 from W 20 to W 80, so that the harvest's largest gate
   voltage at ff_hot (XBP2, the tail node kicked below VSS by an early opening,
-  doc/notes/residue-opening-kick.rst) gets no worse with the added devices.
-
-  After the fix (schematic): sweep, both starts, codes 51 / 43 / 56 at tt / ss_cold /
-  ff_hot, search_loss 0 / 0.0017 / 0; the harvest bench froze 51 / 43 / 56, code_loss 0 /
-  0.0017 / 0, flip ratio after the freeze 0.858 / 0.854 / 0.855. doc/runs.rst has the runs.
+  doc/notes/residue-opening-kick.rst) gets no worse: 5.626 V (5.645 V before).

@@ -21,7 +21,7 @@ Cause
   smaller pair kept CS above -0.3 V.
 
 Fix
-  CS's reset device XMR5 is now W 80 (the harvest at ff_hot reads 5.627 V,
+  CS's reset device XMR5 is now W 80 (the harvest at ff_hot reads 5.626 V,
   doc/notes/residue-drain-memory.rst), which does not meet the rating. Not made yet; the
   row rating_gate stands in signoff/pending (the sweep's flips at ff_hot,
   strobed from FLIP directly, read 5.41 V: rating_gate_sweep is met). Two

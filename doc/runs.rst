@@ -39,6 +39,12 @@ a scratch configuration is named.
 - The same decisions at a ten times smaller step limit: the sweep's flip path at ss_cold
   (scratch configuration), codes 43 and 44 from each direction with CAL_DONE low, at 200 and
   20 ns: RES 1, 0, 0, 1 for 43 from A, 43 from B, 44 from A, 44 from B at both.
+- Crossings (``signoff sim benches/crossings.toml BENCH --samples 0`` at ff_hot_lo,
+  ss_cold_rclo, ff_hot_rchi, tt_vdd_hi_vh_lo, tt_vdd_lo_vh_hi): resoff's nominal offsets
+  within 0.1 mV (its search's step) at all five common modes at each; flip: RES 1, 1 at
+  1.95 and 2.05 us (4.9 to 11.3 mA still flowing at the opening) and 0, 0 at 2.25 and
+  2.35 us (-5.0 to -11.2 mA) at each; at 2.15 us (-0.59 to +0.34 mA, about 2 mV) RES 1,
+  except 0 at ff_hot_rchi.
 - Tried first and dropped (doc/notes/residue-drain-memory.rst): D1 and D2 joined by PMOS
   switches. Joined whenever the window was closed: rating_gate_sweep 6.02 V at ff_hot.
   Joined while STROBE was high: loss 0.0017 at ss_cold, but the clean-clone CI run of

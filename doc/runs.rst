@@ -45,6 +45,12 @@ a scratch configuration is named.
   1.95 and 2.05 us (4.9 to 11.3 mA still flowing at the opening) and 0, 0 at 2.25 and
   2.35 us (-5.0 to -11.2 mA) at each; at 2.15 us (-0.59 to +0.34 mA, about 2 mV) RES 1,
   except 0 at ff_hot_rchi.
+- The clean-clone CI run of commit 096b2d1 (``.ci/run``, empty HOME; 2,250 s; SIGNOFF OPEN
+  with every failure listed) gave the same figures for every bench above, and: cal, 10
+  samples and the nominal run a corner, flip ratio 0.857-0.858 / 0.854-0.857 / 0.845-0.855,
+  codes 51 / 39-44 / 56-57, pts_max 567 / 529 / 563; oneshot, 30 samples a corner, w0 at
+  most 0.780 / 1.165 / 0.622 us, w63 at least 4.082 / 5.101 / 3.226 us, step_min at least
+  7.86 / 9.17 / 7.18 ns, 228-238 points a pulse; the planted fault por_cap caught.
 - Tried first and dropped (doc/notes/residue-drain-memory.rst): D1 and D2 joined by PMOS
   switches. Joined whenever the window was closed: rating_gate_sweep 6.02 V at ff_hot.
   Joined while STROBE was high: loss 0.0017 at ss_cold, but the clean-clone CI run of

@@ -68,15 +68,11 @@ not met, and parts not built yet, stand in `signoff/pending`; `doc/runs.rst` has
 bench's figures and the runs outside CI, and `doc/design_review.rst` the review's findings
 with the runs that cover them.
 
-What ran for this landing: the clean-clone CI run (`.ci/run`, empty HOME) of commit 9a4e5b4,
-stopped after 60 minutes, when it had finished the project's 44 tests, harvest, cal, the
-sweep at tt and 32 of the oneshot bench's 93 runs, and when the sweep's 40-minute time-out
-had ended its ss_cold and ff_hot runs on the fully loaded machine (the time-out is now 90
-minutes); then, on the final cells, the sweep at ss_cold and ff_hot and every other bench of
-`signoff/kimflip.toml` at every corner with its samples (`signoff sim signoff/kimflip.toml
-BENCH`), except the oneshot bench's ss_cold and ff_hot samples (their 6 and 10 samples
-while designing are given). The whole of `signoff run` did not run to its end on this
-landing.
+What ran for this landing: the clean-clone CI run (`.ci/run`, empty HOME, CI=true) of
+commit 096b2d1, to its end: the project's 64 tests, then `signoff run` of
+`signoff/kimflip.toml` with every bench at every corner and its samples, and the planted
+fault: SIGNOFF OPEN (everything that failed is in `signoff/pending`), 2,250 s wall on this
+machine. The commits after it change documents only. The table's figures are that run's.
 
 The whole macro runs with kf_ctrl co-simulated: its synthesised gate-level netlist runs in
 Icarus inside ngspice (d_cosim), behind transistor copies of its port buffers
@@ -86,42 +82,42 @@ transistors. kf_ctrl's own supply power is counted from the kit's Liberty
 
 | row (kimflip specification, section 5; project rows marked) | limit | tt | ss_cold | ff_hot | worst corner, margin |
 |---|---|---|---|---|---|
-| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.16 | 99.80 | 99.99 | ss_cold, 66% |
-| harvest_gain: over flipping disabled | >= 2.2 | 2.526 | 2.517 | 2.523 | ss_cold, 14% |
-| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 4.155 | (2.68) | (6.95) | tt, 31% |
-| rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 5.14; 5.30 | 4.43; 4.50 | **5.64**; 6.39 | ff_hot, **-0.14 V** (listed) |
-| flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.854-0.858 | 0.851-0.858 | 0.853-0.856 | ss_cold, 13% |
-| search_flips, search_loss (sweep) | <= 8; <= 0.01 | 6; 0 | 6; 0.0014 | 6; 0 | ss_cold, 86% |
-| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.45 | 4.53; 4.82 | 5.41; 6.39 | ff_hot, 0.09 V |
-| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.781 | (1.148) | (0.616) | ss_cold, 4% (3 samples) |
-| pulse_max, 30 samples | >= 3.0 us | 4.083 | (5.155) | (3.269) | ff_hot, 9% (6 samples) |
-| pulse_monotonic, 30 samples | >= 0 ns | 9.35 | (11.59) | (7.43) | ff_hot, 7.4 ns (10 samples, trtol 1) |
+| harvest_typical, harvest: power into 3.0 V, calibrated | >= 60 uW | 100.23 | 100.14 | 99.98 | ff_hot, 67% |
+| harvest_gain: over flipping disabled | >= 2.2 | 2.528 | 2.527 | 2.523 | ff_hot, 15% |
+| supply_power: VHIGH and VDD after the freeze | <= 6 uW | 4.153 | (2.68) | (6.95) | tt, 31% |
+| rating_gate, rating_drain (harvest) | <= 5.5 V; <= 10.5 V | 5.14; 5.17 | 4.61; 4.61 | **5.63**; 6.37 | ff_hot, **-0.13 V** (listed) |
+| flip_ratio: after calibration, 10 samples (cal) | >= 0.75 | 0.857-0.858 | 0.854-0.857 | 0.845-0.855 | ff_hot, 13% |
+| search_flips, search_loss (sweep; the worse of the searches from state A first and from state B first) | <= 8; <= 0.01 | 6; 0 | 6; 0.0016 | 6; 0 | ss_cold, 84% |
+| rating_gate_sweep, rating_drain_sweep | <= 5.5 V; <= 10.5 V | 4.90; 5.39 | 4.53; 4.82 | 5.41; 6.38 | ff_hot, 0.09 V |
+| pulse_min, 30 samples (oneshot) | <= 1.2 us | 0.780 | 1.165 | 0.622 | ss_cold, 3% |
+| pulse_max, 30 samples | >= 3.0 us | 4.082 | 5.101 | 3.226 | ff_hot, 8% |
+| pulse_monotonic, 30 samples | >= 0 ns | 7.86 | 9.17 | 7.18 | ff_hot, 7.2 ns |
 | ref_startup (0 and 70 C) | <= 500 us | 7.5-20.0 over the corners | | | ff_hot at 0 C, 96% |
 | ref_loop_gain | <= 0.9 | 0.361-0.369 over the corners | | | ss_cold, 59% |
-| stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.16; 0.854 | | | |
-| project: harvest_frozen_ratio, harvest_cal_flips | >= 0.75; <= 8 | 0.857; 6 (51) | 0.840; 6 (44) | 0.856; 6 (56) | ss_cold, 12% |
-| project: search_loss_offp, search_loss_offn (offset forced to +-4.3 mV) | <= 0.01 | 0; 0 | 0; 0 | **0.0168**; 0 | ff_hot (listed) |
-| project: residue offset, 3 sigma, -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30 samples | <= 5 mV | worst over the corners: 3.32 / 3.26 / 3.85 / 2.10 / 2.12 | | | ff_hot at 1.2 V, 23% |
-| project: residue_range (+-5 mV, -0.7 to 3.0 V); residue_open_margin (ff_hot) | 0; >= 0 ns | 0 | 0 | 0; 10.33 | |
+| stretch: harvest at tt; flip ratio at tt | >= 80 uW; >= 0.85 | 100.23; 0.858 | | | |
+| project: harvest_frozen_ratio, harvest_cal_flips (code) | >= 0.75; <= 8 | 0.857; 6 (51) | 0.855; 6 (43) | 0.855; 6 (56) | ss_cold, 14% |
+| project: harvest_code_loss (the whole macro's frozen code against the flip path's best code, both flip directions) | <= 0.01 | 0 | 0.0016 | 0 | ss_cold, 84% |
+| project: search_loss_offp, search_loss_offn (offset forced to +-4.3 mV) | <= 0.01 | 0; 0 | 0.0016; 0 | **0.0168**; 0 | ff_hot (listed) |
+| project: residue offset, 3 sigma, -0.7 / 0 / 1.2 / 2.5 / 3.0 V in, 30 samples | <= 5 mV | worst over the corners, either sign: 3.82 / 3.83 / 2.26 / 2.42 / 2.63 | | | ff_hot at 0 V, 23% |
+| project: residue_range (+-5 mV, -0.7 to 3.0 V); residue_open_margin (ff_hot) | 0; >= 0 ns | 0 | 0 | 0; 9.82 | |
 | project: zcd_offset_p, zcd_offset_n (sigma, 30 samples) | <= 3.333 mV | 2.43-2.45; 2.55-2.59 over the corners | | | 22% |
-| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | 0.854; 0.861 | 0.829; 0.755 | 0.854; 0.864 | ss_cold, 0.7% |
+| project: tswap_0to70, tswap_70to0 (code frozen at one end) | >= 0.75 | 0.847; 0.854 | 0.829; 0.752 | 0.855; 0.863 | ss_cold, 0.3% |
 | project: arming_halves (offset -10 / +10 mV) | 0 | 0 | 0 | 0 | |
 | project: POR_N delay after VDD valid, four orders (0 and 70 C); trip on / off | >= 500 us; <= 1.55 V; >= 0.6 V | 608-2064 us; 1.51 V; 0.90 V, worst over the corners | | | trip on at ss_cold 0 C, 0.04 V |
 
-Figures in brackets are outside a row (supply power is a row at tt only) or from fewer
-samples while designing (doc/runs.rst). The flip timing error (cal, the inductor's current
-at the switches' opening read as time): at code 32, before calibration, 816-914 ns early at
-tt (16.8-18.3 codes), 111-542 ns at ss_cold, 1125-1147 ns at ff_hot; at the frozen code,
--46 to +21 ns at tt, -63 to -13 ns at ss_cold, -8 to +35 ns at ff_hot (10 samples a corner).
+Figures in brackets are outside a row (supply power is a row at tt only). The flip timing
+error (cal, the inductor's current at the switches' opening read as time, 10 samples and the
+nominal run a corner): at code 32, before calibration, 884-909 ns early at tt (18.4-18.9
+codes), 302-562 ns at ss_cold, 1127-1152 ns at ff_hot; at the frozen code, -24 to +15 ns at
+tt, -45 to 0 ns at ss_cold, -73 to +35 ns at ff_hot. The residue comparator's offset is the
+same before and after calibration (the resoff rows; it has no trim).
 
-CPU: the CI run stopped after 59 minutes had used about 31,000 CPU s by then. With every
-core busy a oneshot run took 290-370 s at trtol 1 (172 s alone), now about 265 s at trtol 3
-(the default trtol decided pulse_monotonic in a sample, doc/notes/oneshot-point-budget.rst);
-a cal run about 330 s, a harvest run 9-14 minutes, a sweep run 40-50 minutes. The whole of
-CI on this machine comes to roughly 50,000 CPU s, about 105 minutes on 8 cores:
-over the 30 minutes aimed at, under CI's 120-minute limit, and far over the 12,000 s that 2
-cores would allow (listed as ci_time). The time-point budgets are missed: oneshot about 230
-a pulse (80), cal 494-588 a flip (300), sweep up to 605 (300).
+CPU: the CI run took 2,250 s on this 8-core machine with a load average of about 8 (so at
+most about 18,000 CPU s), against the 30 minutes aimed at and the 12,000 CPU s that 2 cores
+would allow in CI's 120 minutes (listed as ci_time). The harvest bench's climb adds 6-8
+flips (about 1.5 CPU minutes a corner), the sweep's second search 6 flips. The time-point
+budgets are missed: oneshot 228-238 a pulse (80), cal 529-567 a flip (300), sweep up to 587
+(300).
 
 Event benches (`benches/extra.toml`, each from just before its event, at its own step limit
 and at one ten times smaller; doc/runs.rst, with the cells of the previous landing): the

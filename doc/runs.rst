@@ -99,8 +99,8 @@ about 92 s a run in the earlier CI.
   2.523, supply 4.15 uW at tt (2.68 and 6.95 at ss_cold and ff_hot, for reference), codes
   51 / 44 / 56 after six flips, flip ratio after the freeze 0.857 / 0.840 / 0.856; v_gate_max
   5.645 V at ff_hot (kf_residue, doc/notes/residue-opening-kick.rst; listed). At ss_cold
-  the real logic froze code 44 where the sweepoff bench's best is 42 (0.857): not analysed
-  yet.
+  the real logic froze code 44 where the sweepoff bench's best is 42 (0.857): a state-A
+  decision biased early, mended since (doc/notes/residue-drain-memory.rst).
 - kf_ref with READY's cascode: harvest at ff_hot 100.03 uW, kf_ref's largest gate voltage
   4.94 V (5.44 before; doc/notes/ref-ready-gate-rating.rst).
 - The planted fault por_cap (``tests/cases/fault_por_cap.patch`` on a copy, ``ref`` at tt):

@@ -1,4 +1,5 @@
-* climb: control lines that climb, in direction d (0: flips from VBF = +3 V, 1: from -3 V;
+* climb
+* Control lines that climb, in direction d (0: flips from VBF = +3 V, 1: from -3 V;
 * VPRE set by the including deck), from the code cur to the code whose two neighbours both
 * give a lower flip ratio, in the flip path (benches/flippath.inc) with CAL_DONE high. The
 * flip ratio has one peak over the codes in each direction (doc/notes/sweep-split.rst), so

@@ -60,9 +60,9 @@ XNC1 B1 VHC D1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.5
 XNC2 B2 VHC D2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145
 * tail, gate EV: limited, and off outside the window
 XNT CN EV VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
-* pre-bias tail while STROBE is high (SA), a few uA: the pair and cascodes set D1/D2 from the
-* inputs before the window, where floating they kept the switches' closing (up to 0.6 V
-* apart: about 10 mV of input at 2.5 V in); 0.42/8, the least current; drain on CN as XNT's
+* pre-bias tail while STROBE is high (SA), a few uA: the pair and cascodes hold D1/D2 at the
+* level the inputs set (left floating, they kept the switches' closing edge, up to 0.6 V
+* apart: about 10 mV of input at 2.5 V in); 0.42/8 for the least current; XNT's voltages
 XNTW CN SA VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69
 * B1/B2 precharge to VHC (gate TGB: on outside the window)
 XBR1 B1 TGB VHC VHC sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145

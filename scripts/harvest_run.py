@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Harvest bench: the whole macro's run, its device ratings, and its frozen code in the flip path.
+"""harvest_run
+
+The harvest bench: the whole macro's run, its device ratings, and its frozen code in the
+flip path.
 
 Runs, in the bench's folder ($SIGNOFF_DIR), with the corner's header and netlist
 ($SIGNOFF_HEADER, $SIGNOFF_NETLIST):

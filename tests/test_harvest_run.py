@@ -1,5 +1,7 @@
-"""Tests of the harvest bench's driver (scripts/harvest_run.py): the frozen code it reads, the
-errors it finds in a log, the decks it writes, and its failures."""
+"""test_harvest_run
+
+The harvest bench's driver (scripts/harvest_run.py): the frozen code it reads, the errors it
+finds in a log, the decks it writes, and its failures."""
 import os
 import subprocess
 import sys
